@@ -1,0 +1,62 @@
+# Phebe build and checks
+PDK_ROOT ?= /opt/pdk
+PYTHON ?= python3
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+LEAVES := phebe_comparator phebe_sampler phebe_ladder phebe_residue
+NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNER ?= tt
+
+.PHONY: all netlists sim check test signoff review review-r1 review-r2r3 review-r4 review-r7 review-r9
+all: netlists
+
+netlists: $(NETLISTS)
+
+# xschem exits 1 without a netlist when HOME has no .xschem folder
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  -o $(CURDIR)/build/xschem -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt line"; rm -f $@; exit 1; }
+
+# converter at typical on the ramp: codes and a plot
+sim: netlists
+	signoff sim signoff/phebe.toml ramp --corner $(CORNER) --at fs_vpp=1.6
+	$(PYTHON) benches/ramp_plot.py build/signoff/phebe.sim.ramp/spec/ramp 1.6 build/ramp_$(CORNER).png
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists
+	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+
+check: netlists test signoff
+
+# design review runs, each records its result under review/
+review: review-r1 review-r2r3 review-r4 review-r7 review-r9
+
+# Each run writes what it printed, its exit status and its CPU time (ngspice runs as a child of signoff).
+RECORD = record() { out=$$1; shift; { echo "\# make $$(basename $$out .txt): $$*"; \
+  /usr/bin/time -f "cpu_seconds = %U user, %S system" "$$@" 2>&1; echo "exit status $$?"; } > $$out.tmp; mv $$out.tmp $$out; }; record
+
+review-r1: netlists
+	@$(RECORD) review/r1.txt signoff sim review/review.toml r1 --corner ss_cold
+	@cat review/r1.txt
+
+review-r2r3: netlists
+	@$(RECORD) review/r2r3.txt signoff sim review/review.toml r2r3 --corner ss_cold
+	@cat review/r2r3.txt
+
+review-r4: netlists
+	@for corner in tt ss_cold ff_hot; do $(RECORD) review/r4_$$corner.txt signoff sim review/review.toml cal --corner $$corner; done
+	@cat review/r4_*.txt > review/r4.txt; rm review/r4_*.txt; cat review/r4.txt
+
+review-r7: netlists
+	@$(RECORD) review/r7_ramp.txt signoff sim signoff/phebe.toml ramp --corner tt --at fs_vpp=1.6
+	@$(RECORD) review/r7_decision.txt signoff sim signoff/phebe.toml decision --corner ss_cold
+	@$(RECORD) review/r7_cal.txt signoff sim signoff/phebe.toml cal --corner tt
+	@cat review/r7_ramp.txt review/r7_decision.txt review/r7_cal.txt > review/r7.txt; rm review/r7_*.txt; cat review/r7.txt
+
+review-r9: netlists
+	@$(RECORD) review/r9.txt signoff sim review/review.toml sampler --corner tt
+	@cat review/r9.txt

@@ -1,0 +1,56 @@
+#!/usr/bin/env python3
+"""Figures of the ramp bench from the waveforms its deck wrote."""
+
+import os
+import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+
+from phebe import ramp
+from phebe.waveforms import WaveformError, read_wrdata
+
+DROPPED = 2
+SAMPLES = 128
+NAMES = ["clk", "dout4", "dout3", "dout2", "dout1", "dout0", "ivdd", "ivref"]
+
+
+def parameter(name):
+    value = os.environ.get(f"SIGNOFF_{name}")
+    if value is None:
+        sys.exit(f"ramp: SIGNOFF_{name} is not set")
+    return float(value)
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    fs_vpp = parameter("FS_VPP")
+    period = 1 / parameter("FCLK")
+    vdd = parameter("VDD")
+    vref = parameter("VREF")
+    try:
+        waves = read_wrdata(os.path.join(folder, "ramp.txt"), NAMES)
+    except WaveformError as error:
+        sys.exit(f"ramp: {error}")
+
+    time, clock = waves["clk"]
+    above = clock > clock.max() / 2
+    edges = time[1:][above[1:] & ~above[:-1]]
+    if len(edges) < DROPPED + SAMPLES + 1:
+        sys.exit(f"ramp: {len(edges)} clock edges, need {DROPPED + SAMPLES + 1}")
+
+    # dout after edge n+1 holds sample n; the first two conversions start from unknown latches
+    bits = [waves[name] for name in NAMES[1:6]]
+    codes = ramp.codes_from_bits(time, bits, edges[DROPPED + 1:DROPPED + SAMPLES + 1], period)
+    vid = ramp.ramp_inputs(fs_vpp, SAMPLES)
+    print(f"note: first {DROPPED} conversions dropped; codes {' '.join(str(c) for c in codes)}")
+
+    supplies = [(vdd, *waves["ivdd"]), (vref, *waves["ivref"])]
+    power = ramp.average_power(supplies, edges[DROPPED], SAMPLES, period)
+
+    print(f"missing_codes = {ramp.missing_codes(codes, vid, fs_vpp)}")
+    print(f"code_reversals = {ramp.code_reversals(codes)}")
+    print(f"power_mw = {power * 1e3:.4f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,1 @@
+"""Phebe measurement code: code checks and power from transistor-level transients."""

@@ -1,0 +1,74 @@
+"""Code checks and power of the converter's ramp bench."""
+
+import numpy as np
+
+BITS = 5
+CODES = 1 << BITS
+
+
+def ramp_inputs(fs_vpp, samples=128):
+    """Differential input of each kept sample: full scale plus half an LSB past each end."""
+    lsb = fs_vpp / CODES
+    return np.linspace(-fs_vpp / 2 - lsb / 2, fs_vpp / 2 + lsb / 2, samples)
+
+
+def ideal_code(vid, fs_vpp):
+    return np.clip(np.floor(CODES * (np.asarray(vid) / fs_vpp + 0.5)), 0, CODES - 1).astype(int)
+
+
+def codes_from_bits(time, bits, clock_edges, period):
+    """Code held by the output register half a period after each clock edge.
+
+    bits is a list of (time, voltage) pairs, MSB first, each judged against half the highest voltage seen on it.
+    """
+    codes = []
+    for edge in clock_edges:
+        at = edge + period / 2
+        if at > time[-1]:
+            raise ValueError(f"no output data at {at:.4g} s, the run ends at {time[-1]:.4g} s")
+        code = 0
+        for bit_time, voltage in bits:
+            level = np.interp(at, bit_time, voltage)
+            code = (code << 1) | int(level > voltage.max() / 2)
+        codes.append(code)
+    return np.array(codes)
+
+
+def missing_codes(codes, vid, fs_vpp):
+    """Codes that never appear within one LSB of the inputs they stand for.
+
+    A code seen only far from its own input band (a converter stuck in the other range, say) counts as missing.
+    """
+    codes = np.asarray(codes)
+    vid = np.asarray(vid)
+    if codes.shape != vid.shape or codes.size == 0:
+        raise ValueError("codes and inputs must be equal, non-empty lists")
+    lsb = fs_vpp / CODES
+    low_edge = -fs_vpp / 2 + np.arange(CODES) * lsb
+    missing = 0
+    for code in range(CODES):
+        low = -np.inf if code == 0 else low_edge[code] - lsb
+        high = np.inf if code == CODES - 1 else low_edge[code] + 2 * lsb
+        near = (codes == code) & (vid >= low) & (vid <= high)
+        missing += not near.any()
+    return missing
+
+
+def code_reversals(codes):
+    """Samples whose code falls below the code of the sample before."""
+    codes = np.asarray(codes)
+    return int(np.sum(np.diff(codes) < 0))
+
+
+def average_power(supplies, start, periods, period):
+    """Power averaged over whole clock periods from start; supplies holds (volts, time, current drawn)."""
+    stop = start + periods * period
+    total = 0.0
+    for volts, time, current in supplies:
+        if time[0] > start or time[-1] < stop:
+            raise ValueError("the waveform does not cover the averaging window")
+        inside = (time > start) & (time < stop)
+        grid = np.concatenate(([start], time[inside], [stop]))
+        values = np.interp(grid, time, current)
+        total += volts * np.trapezoid(values, grid)
+    return total / (stop - start)

@@ -1,0 +1,163 @@
+import numpy as np
+import pytest
+
+from phebe import ramp
+from phebe.waveforms import WaveformError, read_wrdata
+
+FS = 1.6
+
+
+def ideal_codes(fs_vpp=FS):
+    vid = ramp.ramp_inputs(fs_vpp)
+    return ramp.ideal_code(vid, fs_vpp), vid
+
+
+def test_ramp_step_is_quarter_lsb():
+    vid = ramp.ramp_inputs(FS)
+    assert len(vid) == 128
+    assert np.diff(vid)[0] / (FS / 32) == pytest.approx(33 / 127)
+    assert vid[0] == pytest.approx(-0.825) and vid[-1] == pytest.approx(0.825)
+
+
+def test_ideal_ramp_has_every_code_in_order():
+    codes, vid = ideal_codes()
+    assert ramp.missing_codes(codes, vid, FS) == 0
+    assert ramp.code_reversals(codes) == 0
+
+
+def test_one_dropped_code_counts_once():
+    codes, vid = ideal_codes()
+    codes = np.where(codes == 17, 16, codes)
+    assert ramp.missing_codes(codes, vid, FS) == 1
+
+
+def test_two_missing_codes_count_two():
+    codes, vid = ideal_codes()
+    codes = np.where(codes == 5, 4, codes)
+    codes = np.where(codes == 30, 31, codes)
+    assert ramp.missing_codes(codes, vid, FS) == 2
+
+
+def test_converter_stuck_in_narrow_range_misses_codes():
+    # every code still appears in order, but far from the input it stands for
+    vid = ramp.ramp_inputs(FS)
+    stuck = ramp.ideal_code(vid, 0.8)
+    assert ramp.code_reversals(stuck) == 0
+    assert len(set(stuck.tolist())) == 32
+    assert ramp.missing_codes(stuck, vid, FS) >= 16
+
+
+def test_code_one_lsb_off_still_present():
+    codes, vid = ideal_codes()
+    shifted = np.clip(codes + 1, 0, 31)
+    shifted[0] = 0
+    assert ramp.missing_codes(shifted, vid, FS) == 0
+
+
+def test_reversal_counted_in_either_order():
+    assert ramp.code_reversals([3, 4, 2, 5]) == 1
+    assert ramp.code_reversals([3, 2, 4, 5]) == 1
+    assert ramp.code_reversals([5, 4, 3]) == 2
+    assert ramp.code_reversals([2, 3, 3, 4]) == 0
+
+
+def test_missing_codes_rejects_mismatched_lists():
+    with pytest.raises(ValueError):
+        ramp.missing_codes([1, 2, 3], [0.1, 0.2], FS)
+    with pytest.raises(ValueError):
+        ramp.missing_codes([], [], FS)
+
+
+def square_bits(code_by_period, period, step=1e-11):
+    time = np.arange(0, (len(code_by_period) + 1) * period, step)
+    index = np.minimum((time // period).astype(int), len(code_by_period) - 1)
+    values = np.asarray(code_by_period)[index]
+    return time, [(time, 1.8 * ((values >> bit) & 1)) for bit in range(4, -1, -1)]
+
+
+def test_codes_read_half_a_period_after_edges():
+    period = 20e-9
+    time, bits = square_bits([0, 19, 6, 31], period)
+    edges = np.arange(4) * period
+    assert ramp.codes_from_bits(time, bits, edges, period).tolist() == [0, 19, 6, 31]
+
+
+def test_codes_msb_first():
+    period = 20e-9
+    time, bits = square_bits([16, 1], period)
+    assert ramp.codes_from_bits(time, bits, [0.0, period], period).tolist() == [16, 1]
+
+
+def test_codes_past_end_of_run_fail():
+    period = 20e-9
+    time, bits = square_bits([3], period)
+    with pytest.raises(ValueError):
+        ramp.codes_from_bits(time, bits, [5 * period], period)
+
+
+def test_power_of_constant_currents():
+    time = np.linspace(0, 100e-9, 1001)
+    supplies = [(1.8, time, np.full_like(time, 300e-6)), (1.3, time, np.full_like(time, 200e-6))]
+    power = ramp.average_power(supplies, 10e-9, 4, 20e-9)
+    assert power == pytest.approx(1.8 * 300e-6 + 1.3 * 200e-6)
+
+
+def test_power_averages_whole_periods_of_a_pulse():
+    # 1 mA for the first quarter of every 20 ns period
+    time = np.linspace(0, 200e-9, 200001)
+    current = np.where((time % 20e-9) < 5e-9, 1e-3, 0.0)
+    power = ramp.average_power([(1.8, time, current)], 0.0, 5, 20e-9)
+    assert power == pytest.approx(1.8e-3 / 4, rel=1e-3)
+
+
+def test_power_window_outside_waveform_fails():
+    time = np.linspace(0, 50e-9, 11)
+    with pytest.raises(ValueError):
+        ramp.average_power([(1.8, time, np.ones_like(time))], 10e-9, 4, 20e-9)
+
+
+def write_table(path, columns):
+    rows = zip(*columns)
+    path.write_text("\n".join(" ".join(f"{value:.6e}" for value in row) for row in rows) + "\n")
+
+
+def test_read_wrdata_pairs_columns(tmp_path):
+    time = np.array([0.0, 1e-9, 2e-9])
+    path = tmp_path / "waves.txt"
+    write_table(path, [time, [0.0, 1.8, 1.8], time, [1e-3, 2e-3, 3e-3]])
+    waves = read_wrdata(path, ["clk", "ivdd"])
+    assert waves["clk"][1].tolist() == [0.0, 1.8, 1.8]
+    assert waves["ivdd"][1].tolist() == pytest.approx([1e-3, 2e-3, 3e-3])
+
+
+def test_read_wrdata_missing_file_fails(tmp_path):
+    with pytest.raises(WaveformError, match="cannot read"):
+        read_wrdata(tmp_path / "none.txt", ["clk"])
+
+
+def test_read_wrdata_empty_file_fails(tmp_path):
+    path = tmp_path / "waves.txt"
+    path.write_text("")
+    with pytest.raises(WaveformError, match="no waveform rows"):
+        read_wrdata(path, ["clk"])
+
+
+def test_read_wrdata_garbled_row_fails(tmp_path):
+    path = tmp_path / "waves.txt"
+    path.write_text("0 0 0 1\n1e-9 1.8 1e-9\n")
+    with pytest.raises(WaveformError, match="row 2"):
+        read_wrdata(path, ["clk", "ivdd"])
+
+
+def test_read_wrdata_text_fails(tmp_path):
+    path = tmp_path / "waves.txt"
+    path.write_text("0 0\n1e-9 nan?\n")
+    with pytest.raises(WaveformError):
+        read_wrdata(path, ["clk"])
+
+
+def test_read_wrdata_time_must_increase(tmp_path):
+    path = tmp_path / "waves.txt"
+    path.write_text("0 0\n1e-9 1\n0.5e-9 1\n")
+    with pytest.raises(WaveformError, match="time"):
+        read_wrdata(path, ["clk"])

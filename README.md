@@ -1,0 +1,73 @@
+# Phebe
+
+Phebe is a 5-bit asynchronous binary-search ADC for SKY130, on 1.8 V devices, for the phase-current fast path of a
+motor-drive controller. It converts at 50 MS/s with a full scale of 1.6 Vpp or 0.8 Vpp differential, chosen by the
+pin rng, and gives its code one clock after the sample. Each of its five bit-stages holds its own sample on
+cap_mim_m3_1 capacitors, the residue is applied by switching ladder references onto the bottom plates, and from
+stage 3 on folding switches let positive thresholds serve negative inputs. Stage 1 has one comparator and stages 2
+to 5 have two each, so nine comparators are built and five fire for each sample.
+
+```
+            vref      rng                                         clk  cal
+             |         |                                           |    |
+        +----+---------+----+                              +-------+----+--------+
+        |   phebe_ladder    |--- vcm, vtl, vth             |  phebe_sequencer    |
+        | res_high_po taps, |--- stage copies of the       |  sampling phases,   |
+        | range muxes       |    threshold/residue lines   |  firing, time-out,  |
+        +---------+---------+                              |  output registers   |
+                  |                                        +--+-------------+----+
+   vip, vin       v                                           | phases, ck  ^ decisions
+  ----+-----> [stage 1: phebe_msb] ---B1-->                   v             |
+      +-----> [stage 2: phebe_stage lo/hi] ---B2-->  ...  (each stage fires the next)
+      +-----> [stage 3..5: phebe_stage lo/hi + phebe_residue, folded by B1] ---f3..f5-->
+                                                              |
+                                              dout[4:0], done, dec[8:0], dec_valid
+```
+
+## Ports of phebe_adc
+
+| Port | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.8 V |
+| vref | input | Ladder top, 1.3 V |
+| vip, vin | input | Differential input, common mode at vcm |
+| vcm | output | Ladder midpoint, 0.9 V, high impedance |
+| clk | input | Conversion clock; the rising edge samples |
+| rng | input | 1 for 1.6 Vpp, 0 for 0.8 Vpp |
+| cal | input | Calibration mode |
+| trim44..trim0 | input | Comparator k at bits 5k+4 (sign) to 5k (magnitude LSB) |
+| dout4..dout0 | output | Code of the previous sample, registered on clk rising |
+| done | output | High from the end of a conversion until the next sampling edge |
+| dec8..dec0, dec_valid | output | Each comparator's last decision, and whether the last conversion ended without a time-out |
+
+## Results
+
+RESULTS_TABLE
+
+## Building and checking
+
+The project needs the SKY130 kit under `$PDK_ROOT`, xschem, ngspice, GNU make, Python 3 with NumPy and pytest, and
+`signoff`, the project's sign-off tool. Only the last line of `signoff run`, when it reads SIGNOFF PASS, is a
+sign-off; SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+
+| Command | What it does |
+|---|---|
+| `make` | Netlists every xschem leaf cell into `build/xschem/` |
+| `make sim` | Runs the converter on the 1.6 Vpp ramp at typical, prints the codes and writes `build/ramp_tt.png` |
+| `make check` | The test command: pytest, then `signoff run` on every configuration in `signoff/` |
+| `make review` | The design review runs, which write their results under `review/` |
+
+`.ci/run` installs what the checks import, runs `make check` and prints `signoff/pending`.
+
+## Layout of the sources
+
+| Folder | Contents |
+|---|---|
+| `xschem/` | Leaf cells: phebe_comparator, phebe_sampler, phebe_ladder, phebe_residue |
+| `spice/` | Levels above: phebe_slice, phebe_msb, phebe_stage, phebe_sequencer, phebe_adc |
+| `benches/` | The ramp, decision and cal decks, the ramp's post script and the block decks |
+| `phebe/` | Measurement code of the benches |
+| `tests/` | pytest tests, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| `signoff/` | Sign-off configuration, the locked limits and the pending list |
+| `review/` | Design review runs and their recorded results |
+| `doc/` | Design review table and notes on design failures |
