@@ -48,7 +48,7 @@ review-r2r3: netlists
 	@cat review/r2r3.txt
 
 review-r4: netlists
-	@for corner in tt ss_cold ff_hot; do $(RECORD) review/r4_$$corner.txt signoff sim review/review.toml cal --corner $$corner; done
+	@for corner in tt ss_cold ff_hot; do $(RECORD) review/r4_$$corner.txt signoff sim review/review.toml cal --corner $$corner --samples 0; done
 	@cat review/r4_*.txt > review/r4.txt; rm review/r4_*.txt; cat review/r4.txt
 
 review-r7: netlists

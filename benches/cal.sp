@@ -1,7 +1,8 @@
 * cal: trip points of stage 3's comparators by bisection, and the fold held crossed under cal
 * The trip points are found with cal = 0, because calibration mode keeps the residue switches off and leaves nothing to
 * sweep. Each slice's residue line pair is the swept input, and both slices are bisected in the same transients.
-* A last conversion with cal = 1 and the fold held crossed checks that both comparators decide as with a straight fold.
+* Two last conversions with cal = 1, the fold input held crossed and trim 15 of each sign check that both comparators
+* follow their trim, which a crossed fold would overrule with twice the threshold.
 .include spice/phebe_slice.sp
 .include spice/phebe_stage.sp
 
@@ -99,7 +100,7 @@ foreach magnitude 0 1 15
   alter vhim2 dc = $&v2
   alter vhim1 dc = $&v1
   alter vhim0 dc = $&v0
-* residue R = rp - rn, swept over threshold +-80 mV; the crossed fold trips at R = threshold + offset
+* residue R = rp - rn, swept from 0 to 300 mV; the crossed fold trips at R = threshold + offset
   let lo_low = 0
   let lo_high = 0.3
   let hi_low = 0
@@ -146,6 +147,34 @@ foreach magnitude 0 1 15
   let trip_hi[code] = (hi_low + hi_high)/2 - threshold
   let code = code + 1
 end
+* calibration mode with the fold input still crossed: trim 15 of each sign must win over the offset
+alter vcal dc = 1.8
+alter vlom3 dc = 1.8
+alter vlom2 dc = 1.8
+alter vlom1 dc = 1.8
+alter vlom0 dc = 1.8
+alter vhim3 dc = 1.8
+alter vhim2 dc = 1.8
+alter vhim1 dc = 1.8
+alter vhim0 dc = 1.8
+setplot const
+let fold_errors = 0
+foreach sign 0 1.8
+  alter vlots dc = $sign
+  alter vhits dc = $sign
+  tran 0.05n 6.5n
+  let n = length(v(lop))
+  let expected = $sign lt 0.9
+  let lo_above = v(lop)[n-1] gt v(half)[0]
+  let hi_above = v(hip)[n-1] gt v(half)[0]
+  if lo_above ne expected
+    let fold_errors = fold_errors + 1
+  end
+  if hi_above ne expected
+    let fold_errors = fold_errors + 1
+  end
+end
+let cal_fold_errors = fold_errors
 let offset_lo = 1e3*trip_lo[0]
 let offset_hi = 1e3*trip_hi[0]
 let offset_before_mv = abs(offset_lo) gt abs(offset_hi) ? abs(offset_lo) : abs(offset_hi)
@@ -155,6 +184,6 @@ let trim_step_mv = step_lo gt step_hi ? step_lo : step_hi
 let range_lo = 1e3*(trip_lo[2] - trip_lo[0])
 let range_hi = 1e3*(trip_hi[2] - trip_hi[0])
 let trim_range_mv = range_lo lt range_hi ? range_lo : range_hi
-print offset_before_mv trim_step_mv trim_range_mv
+print offset_before_mv trim_step_mv trim_range_mv cal_fold_errors
 .endc
 .end

@@ -1,6 +1,7 @@
-* decision: phebe_stage 5 mV from its threshold, outputs loaded by the sequencer
-* Stage 4's lo slice fires from the sequencer's stage-1 clock. The first conversion starts from unknown latches and is
-* not measured. The second sits 5 mV above the threshold and the third 5 mV below.
+* decision: phebe_stage 5 mV from its trip point, outputs loaded by the sequencer
+* Stage 4's lo slice fires from the sequencer's stage-1 clock. The trip point, threshold plus offset, is found first by
+* bisection on the input; then one run sits 5 mV above it and one 5 mV below. In every run the first conversion starts
+* from unknown latches and only the second is read.
 .include spice/phebe_sequencer.sp
 .include spice/phebe_slice.sp
 .include spice/phebe_stage.sp
@@ -9,7 +10,6 @@
 .param tfirst = 5n
 .param rngv = {fs_vpp > 1.2 ? vdd : 0}
 .param threshold = {fs_vpp/16}
-.param overdrive = 5m
 
 vvdd vdd 0 {vdd}
 vh half 0 {vdd/2}
@@ -21,11 +21,10 @@ vcal cal 0 0
 vclk clksrc 0 pulse(0 {vdd} {tfirst - 50p} 100p 100p {period/2 - 100p} {period})
 rclk clksrc clk 50
 
-* +5 mV for the second sample, -5 mV for the third, changed mid-tracking
-vip ipsrc 0 pwl(0 {0.9 + (threshold + overdrive)/2} {tfirst + 1.5*period} {0.9 + (threshold + overdrive)/2}
-+ {tfirst + 1.5*period + 1n} {0.9 + (threshold - overdrive)/2})
-vin insrc 0 pwl(0 {0.9 - (threshold + overdrive)/2} {tfirst + 1.5*period} {0.9 - (threshold + overdrive)/2}
-+ {tfirst + 1.5*period + 1n} {0.9 - (threshold - overdrive)/2})
+* input rewritten by the control block
+vip ipsrc 0 0.9
+vin insrc 0 0.9
+vthreshold threshold 0 {threshold}
 rip ipsrc vip 50
 rin insrc vin 50
 
@@ -44,16 +43,49 @@ xsequencer vdd 0 clk cal 0 0 0 0 0 0 0 0 0 0 c5p c5n c6p c6n 0 0 0 0
 + dec8 dec7 dec6 dec5 dec4 dec3 dec2 dec1 dec0 dec_valid phebe_sequencer
 
 .option klu
-.save v(half) v(ck0) v(c5p) v(c5n)
-.tran 0.1n {tfirst + 3*period}
+.save v(half) v(threshold) v(ck0) v(c5p) v(c5n)
+.tran 0.1n {tfirst + 2*period}
 .control
-run
-let h = v(half)[0]
-let second = 5n + 20n
-let third = 5n + 40n
-meas tran above trig v(ck0) val=$&h rise=1 td=$&second targ v(c5p) val=$&h rise=1 td=$&second
-meas tran below trig v(ck0) val=$&h rise=1 td=$&third targ v(c5n) val=$&h rise=1 td=$&third
-let t_decide_ns = 1e9 * (above + below + abs(above - below)) / 2
-print t_decide_ns
+op
+setplot const
+let h = op1.v(half)
+let low = op1.v(threshold) - 0.03
+let high = op1.v(threshold) + 0.03
+repeat 9
+  let mid = (low + high)/2
+  let p = 0.9 + mid/2
+  let n = 0.9 - mid/2
+  alter vip dc = $&p
+  alter vin dc = $&n
+  tran 0.1n 45n
+  meas tran won max v(c5p) from=26n to=38n
+  if won gt h
+    let high = mid
+  else
+    let low = mid
+  end
+end
+setplot const
+let trip = (low + high)/2
+let delay = vector(2)
+let side = 0
+foreach overdrive 5e-3 -5e-3
+  let p = 0.9 + (trip + $overdrive)/2
+  let n = 0.9 - (trip + $overdrive)/2
+  alter vip dc = $&p
+  alter vin dc = $&n
+  tran 0.1n 45n
+  if side eq 0
+    meas tran t trig v(ck0) val=$&h rise=1 td=25n targ v(c5p) val=$&h rise=1 td=25n
+  else
+    meas tran t trig v(ck0) val=$&h rise=1 td=25n targ v(c5n) val=$&h rise=1 td=25n
+  end
+  let delay[side] = t
+  let side = side + 1
+end
+setplot const
+let t_decide_ns = 1e9 * (delay[0] + delay[1] + abs(delay[0] - delay[1])) / 2
+let trip_offset_mv = 1e3 * (trip - op1.v(threshold))
+print t_decide_ns trip_offset_mv
 .endc
 .end

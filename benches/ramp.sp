@@ -45,12 +45,12 @@ cd1 dout1 0 10f
 cd0 dout0 0 10f
 
 .option klu
-.save v(clk) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) i(vvdd) i(vvref)
+.save v(clk) v(done) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) i(vvdd) i(vvref)
 .tran 0.5n {tstop}
 .control
 run
 let ivdd = -i(vvdd)
 let ivref = -i(vvref)
-wrdata ramp.txt v(clk) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) ivdd ivref
+wrdata ramp.txt v(clk) v(done) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) ivdd ivref
 .endc
 .end

@@ -12,7 +12,7 @@ import numpy as np
 from phebe import ramp
 from phebe.waveforms import WaveformError, read_wrdata
 
-NAMES = ["clk", "dout4", "dout3", "dout2", "dout1", "dout0", "ivdd", "ivref"]
+NAMES = ["clk", "done", "dout4", "dout3", "dout2", "dout1", "dout0", "ivdd", "ivref"]
 
 
 def main():
@@ -31,7 +31,7 @@ def main():
     above = clock > clock.max() / 2
     edges = time[1:][above[1:] & ~above[:-1]]
     period = float(np.median(np.diff(edges)))
-    codes = ramp.codes_from_bits(time, [waves[name] for name in NAMES[1:6]], edges[3:131], period)
+    codes = ramp.codes_from_bits(time, [waves[name] for name in NAMES[2:7]], edges[3:131], period)
     vid = ramp.ramp_inputs(fs_vpp)
     print(" ".join(str(code) for code in codes))
 

@@ -11,7 +11,7 @@ from phebe.waveforms import WaveformError, read_wrdata
 
 DROPPED = 2
 SAMPLES = 128
-NAMES = ["clk", "dout4", "dout3", "dout2", "dout1", "dout0", "ivdd", "ivref"]
+NAMES = ["clk", "done", "dout4", "dout3", "dout2", "dout1", "dout0", "ivdd", "ivref"]
 
 
 def parameter(name):
@@ -39,7 +39,7 @@ def main():
         sys.exit(f"ramp: {len(edges)} clock edges, need {DROPPED + SAMPLES + 1}")
 
     # dout after edge n+1 holds sample n; the first two conversions start from unknown latches
-    bits = [waves[name] for name in NAMES[1:6]]
+    bits = [waves[name] for name in NAMES[2:7]]
     codes = ramp.codes_from_bits(time, bits, edges[DROPPED + 1:DROPPED + SAMPLES + 1], period)
     vid = ramp.ramp_inputs(fs_vpp, SAMPLES)
     print(f"note: first {DROPPED} conversions dropped; codes {' '.join(str(c) for c in codes)}")
@@ -47,6 +47,10 @@ def main():
     supplies = [(vdd, *waves["ivdd"]), (vref, *waves["ivref"])]
     power = ramp.average_power(supplies, edges[DROPPED], SAMPLES, period)
 
+    done_time, done = waves["done"]
+    search = ramp.search_times(done_time, done, edges[DROPPED:DROPPED + SAMPLES])
+
+    print(f"search_ns = {search.max() * 1e9:.3f}")
     print(f"missing_codes = {ramp.missing_codes(codes, vid, fs_vpp)}")
     print(f"code_reversals = {ramp.code_reversals(codes)}")
     print(f"power_mw = {power * 1e3:.4f}")

@@ -29,9 +29,10 @@ changed, and the run or test that covers it. Runs are make targets whose results
        far beyond the trim range.
      - serious
      - cal forces the signal fold straight inside the sampler, whatever the fold inputs say.
-     - The cal bench holds the stage's fold input crossed (``benches/cal.sp``). ``make review-r2r3``: the converter
-       in calibration mode at ss_cold with trims at full magnitude, each comparator's sign set by one bit of its
-       index and then inverted, so every dec bit must follow its own trim. Result in ``review/r2r3.txt``.
+     - ``make review-r2r3``: the converter in calibration mode at ss_cold (``benches/calmode.sp``) with trims at full
+       magnitude, each comparator's sign set by one bit of its index and then inverted, so every dec bit must follow
+       its own trim, including those of stages 3 to 5 whose fold follows B1 in normal mode. The cal bench checks one
+       stage's fold held crossed under cal. Result in ``review/r2r3.txt``.
    * - R3
      - Calibrated comparators sit within a step of their trip point, so a calibration conversion through the
        binary search overran the time-out and the fallback read as a decision.
@@ -113,13 +114,17 @@ changed, and the run or test that covers it. Runs are make targets whose results
        code still gets one or two samples and the ends clip.
      - serious
      - A code counts as present only where it appears within one LSB of the input band it stands for.
-     - ``tests/test_ramp.py`` (a converter stuck in the narrow range misses at least 16 codes); the 1.6 Vpp ramp
-       rows use the same measurement.
+     - ``tests/test_ramp.py`` (a converter stuck in the narrow range misses at least 16 codes), and the ramp rows
+       use that measurement. The project's row range_select converts at 0.9 of full scale in the 1.6 Vpp range, and
+       the planted fault ``tests/faults/ladder_range_tied_low.patch`` ties the ladder's range input low and must fail it.
    * - S2
      - Calibration of the whole converter is never simulated, so swapped trim buses, a wrong cal path or a wrong
        dec wire pass every row.
      - serious
      - A transistor run of phebe_adc with phebe_calctrl (N = 1) and nine different known comparator offsets,
        checking the residual offset of all nine comparators at each corner.
-     - Partly covered by ``make review-r2r3``, whose trim patterns catch any swap of two comparators' trim buses
-       or dec wires. The run with the controller is not yet built and stands in the pending list.
+     - Partly covered: the project's rows calibration_dec and calibration_valid run the converter in calibration
+       mode at tt (``benches/calmode.sp``), with trim patterns that catch any swap of two comparators' trim buses or
+       dec wires, and the planted fault ``tests/faults/trim_bus_swap.patch`` swaps the buses of comparators 5 and 6
+       and must fail them. ``make review-r2r3`` repeats the run at ss_cold. The run with the controller is not yet
+       built and stands in the pending list.

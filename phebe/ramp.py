@@ -60,6 +60,19 @@ def code_reversals(codes):
     return int(np.sum(np.diff(codes) < 0))
 
 
+def search_times(time, done, edges):
+    """Time from each sampling edge to the rise of done that ends its search."""
+    high = done > done.max() / 2
+    rises = time[1:][high[1:] & ~high[:-1]]
+    result = []
+    for start, stop in zip(edges, list(edges[1:]) + [np.inf]):
+        inside = rises[(rises > start) & (rises < stop)]
+        if inside.size == 0:
+            raise ValueError(f"no end of search between {start:.4g} s and the next sampling edge")
+        result.append(inside[0] - start)
+    return np.array(result)
+
+
 def average_power(supplies, start, periods, period):
     """Power averaged over whole clock periods from start; supplies holds (volts, time, current drawn)."""
     stop = start + periods * period

@@ -161,3 +161,19 @@ def test_read_wrdata_time_must_increase(tmp_path):
     path.write_text("0 0\n1e-9 1\n0.5e-9 1\n")
     with pytest.raises(WaveformError, match="time"):
         read_wrdata(path, ["clk"])
+
+
+def test_search_times_from_done():
+    time = np.linspace(0, 60e-9, 6001)
+    edges = np.array([0.0, 20e-9, 40e-9])
+    done = np.zeros_like(time)
+    for edge, length in zip(edges, (7e-9, 12e-9, 9e-9)):
+        done[(time >= edge + length) & (time < edge + 20e-9)] = 1.8
+    assert ramp.search_times(time, done, edges) * 1e9 == pytest.approx([7, 12, 9], abs=0.02)
+
+
+def test_search_that_never_ends_fails():
+    time = np.linspace(0, 40e-9, 4001)
+    done = np.where(time > 30e-9, 1.8, 0.0)
+    with pytest.raises(ValueError, match="no end of search"):
+        ramp.search_times(time, done, np.array([0.0, 20e-9]))

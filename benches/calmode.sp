@@ -1,4 +1,4 @@
-* r2r3: the converter in calibration mode at ss_cold, trims at full magnitude
+* calmode: the converter in calibration mode, trims at full magnitude
 * Conversion n (1 to 8) sets comparator k's trim sign to bit floor((n-1)/2) of k, inverted on even n, so any two
 * comparators differ in some conversion and a swapped trim bus or dec wire shows. Conversion 0 starts from unknown
 * latches and is not judged. With cal = 1 each comparator sees only its offset, so dec[k] must be the inverse of its

@@ -42,7 +42,32 @@ to 5 have two each, so nine comparators are built and five fire for each sample.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (xschem leaf cells with junction areas and estimated wire loads, SPICE
+levels above, sky130_fd_sc_hd cells for the logic), simulated in ngspice with the kit's models; nothing is drawn or
+extracted yet, and there is no behavioural model yet. The run that made each figure is named beside it; `signoff sim`
+runs one bench of `signoff/phebe.toml` at one corner.
+
+| Figure | Result | Limit | Run |
+|---|---|---|---|
+| Missing codes, 128-sample ramp, tt, 0.8 / 1.6 Vpp | 0 / 0 | 0 | `signoff sim signoff/phebe.toml ramp --corner tt` |
+| Code fall-backs on the ramp, tt, 0.8 / 1.6 Vpp | 9 / 3 (missed) | 0 | same run |
+| Missing codes, ff_hot, 0.8 / 1.6 Vpp | 0 / 0 | 0 | `signoff sim ... ramp --corner ff_hot` |
+| Code fall-backs, ff_hot, 0.8 / 1.6 Vpp | 2 / 0 (missed) | 0 | same run |
+| SS_RESULTS
+| Power, tt, 1.8 V, 27 C, 50 MS/s, 1.6 Vpp | 1.63 mW (missed) | 1.0 mW | ramp at tt |
+| Longest search, sampling edge to done, tt / ff_hot | 8.7 ns / 7.6 ns | | ramp runs |
+| Decision time at 5 mV from the trip point, ss_cold | DECISION | 1.6 ns | `signoff sim ... decision --corner ss_cold` |
+| Untrimmed offset of one stage, no mismatch, tt | 5.75 mV | reported | `signoff sim ... cal --corner tt --samples 0` |
+| First trim step / 15 steps, tt | 2.21 mV / 27.8 mV | at most 2 mV a step, about 30 mV | same run |
+| Calibration mode, dec bits not following their trims / timed-out conversions, tt | 0 / 0 | 0 | `signoff sim ... calmode --corner tt` |
+| Calibration mode at ss_cold, same two figures | 0 / 0 | 0 | `make review-r2r3` |
+| Sampler gains, signal / residue / threshold, tt | 0.3599 / 0.3592 / 0.3596 | equal | `make review-r9` |
+| Missing codes at 80 MS/s, tt, 0.8 Vpp (stretch) | 0, with 4 fall-backs | 0 | ramp at tt |
+
+Rows that are not met, and parts not yet built (the calibration controller, the model, the drawn stage), stand in
+`signoff/pending` with their reasons. A ramp of 130 conversions takes about 72 CPU minutes at tt (ngspice user time,
+four ramps running together on eight cores), against a budget of 10; about 4 minutes of that is ngspice reading the
+kit's models for some 3,000 devices.
 
 ## Building and checking
 
