@@ -1,13 +1,13 @@
 * decision: phebe_stage 5 mV from its trip point, outputs loaded by the sequencer
 * Stage 4's lo slice fires from the sequencer's stage-1 clock. The trip point, threshold plus offset, is found first by
-* bisection on the input; then one run sits 5 mV above it and one 5 mV below. In every run the first conversion starts
-* from unknown latches and only the second is read.
+* bisection on the input; then one run sits 5 mV above it and one 5 mV below. Each run has one sampling edge, at 30 ns,
+* so that a conversion started by the power-up state of the busy flop has timed out before it.
 .include spice/phebe_sequencer.sp
 .include spice/phebe_slice.sp
 .include spice/phebe_stage.sp
 
 .param period = 20n
-.param tfirst = 5n
+.param tfirst = 30n
 .param rngv = {fs_vpp > 1.2 ? vdd : 0}
 .param threshold = {fs_vpp/16}
 
@@ -44,7 +44,7 @@ xsequencer vdd 0 clk cal 0 0 0 0 0 0 0 0 0 0 c5p c5n c6p c6n 0 0 0 0
 
 .option klu
 .save v(half) v(threshold) v(ck0) v(c5p) v(c5n)
-.tran 0.1n {tfirst + 2*period}
+.tran 0.1n 45n
 .control
 op
 setplot const
@@ -58,7 +58,7 @@ repeat 9
   alter vip dc = $&p
   alter vin dc = $&n
   tran 0.1n 45n
-  meas tran won max v(c5p) from=26n to=38n
+  meas tran won max v(c5p) from=31e-9 to=45e-9
   if won gt h
     let high = mid
   else
@@ -75,12 +75,13 @@ foreach overdrive 5e-3 -5e-3
   alter vip dc = $&p
   alter vin dc = $&n
   tran 0.1n 45n
+  meas tran clocked when v(ck0)=$&h rise=last
   if side eq 0
-    meas tran t trig v(ck0) val=$&h rise=1 td=25n targ v(c5p) val=$&h rise=1 td=25n
+    meas tran decided when v(c5p)=$&h rise=last
   else
-    meas tran t trig v(ck0) val=$&h rise=1 td=25n targ v(c5n) val=$&h rise=1 td=25n
+    meas tran decided when v(c5n)=$&h rise=last
   end
-  let delay[side] = t
+  let delay[side] = decided - clocked
   let side = side + 1
 end
 setplot const

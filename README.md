@@ -53,10 +53,11 @@ runs one bench of `signoff/phebe.toml` at one corner.
 | Code fall-backs on the ramp, tt, 0.8 / 1.6 Vpp | 9 / 3 (missed) | 0 | same run |
 | Missing codes, ff_hot, 0.8 / 1.6 Vpp | 0 / 0 | 0 | `signoff sim ... ramp --corner ff_hot` |
 | Code fall-backs, ff_hot, 0.8 / 1.6 Vpp | 2 / 0 (missed) | 0 | same run |
-| SS_RESULTS
+| Missing codes, ss_cold, 0.8 / 1.6 Vpp | 2 / 0 (missed in 0.8 Vpp) | 0 | `signoff sim ... ramp --corner ss_cold` |
+| Code fall-backs, ss_cold, 0.8 / 1.6 Vpp | 4 / 5 (missed) | 0 | same run |
 | Power, tt, 1.8 V, 27 C, 50 MS/s, 1.6 Vpp | 1.63 mW (missed) | 1.0 mW | ramp at tt |
-| Longest search, sampling edge to done, tt / ff_hot | 8.7 ns / 7.6 ns | | ramp runs |
-| Decision time at 5 mV from the trip point, ss_cold | DECISION | 1.6 ns | `signoff sim ... decision --corner ss_cold` |
+| Longest search, sampling edge to done, tt / ss_cold / ff_hot | 8.7 / 12.6 / 7.6 ns | | ramp runs |
+| Decision time at 5 mV from the trip point, ss_cold | 0.66 ns | 1.6 ns | `signoff sim ... decision --corner ss_cold` |
 | Untrimmed offset of one stage, no mismatch, tt | 5.75 mV | reported | `signoff sim ... cal --corner tt --samples 0` |
 | First trim step / 15 steps, tt | 2.21 mV / 27.8 mV | at most 2 mV a step, about 30 mV | same run |
 | Calibration mode, dec bits not following their trims / timed-out conversions, tt | 0 / 0 | 0 | `signoff sim ... calmode --corner tt` |
