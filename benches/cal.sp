@@ -69,7 +69,7 @@ xhi hip hin 0 0 vdd vdd hidone sky130_fd_sc_hd__or2_1
 
 .option klu
 .save v(half) v(lop) v(lon) v(hip) v(hin) v(s3tp) v(s3tn)
-.tran 0.05n 6.5n
+.tran 0.05n 9n
 .control
 let trip_lo = vector(3)
 let trip_hi = vector(3)
@@ -116,7 +116,7 @@ foreach magnitude 0 1 15
     alter vlon dc = $&b
     alter vhip dc = $&c
     alter vhin dc = $&d
-    tran 0.05n 6.5n
+    tran 0.05n 9n
     let n = length(v(lop))
     let lo_above = v(lop)[n-1] gt v(half)[0]
     let lo_below = v(lon)[n-1] gt v(half)[0]
@@ -162,7 +162,7 @@ let fold_errors = 0
 foreach sign 0 1.8
   alter vlots dc = $sign
   alter vhits dc = $sign
-  tran 0.05n 6.5n
+  tran 0.05n 9n
   let n = length(v(lop))
   let expected = $sign lt 0.9
   let lo_above = v(lop)[n-1] gt v(half)[0]
