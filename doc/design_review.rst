@@ -23,7 +23,10 @@ changed, and the run or test that covers it. Runs are make targets whose results
        typical). An undecided stage reads folded bit 1 (B1 = 1 for stage 1) and every later folded bit 0, which is
        the code next to its threshold.
      - ``make review-r1``: the converter at ss_cold with inputs placed on each stage's threshold by bisection.
-       Result in ``review/r1.txt``.
+       Not yet recorded: the run takes about an hour and did not finish here. The ramps show the longest search
+       at 8.7 ns (tt) and 12.6 ns (ss_cold), over the plan's 11.5 ns, and the time-out at ss_cold runs past the
+       next sampling edge (``doc/notes/timeout-window.md``), which this run is expected to show as lost
+       conversions.
    * - R2
      - With cal = 1 and B1 = 0 the signal pairs of stages 3 to 5 connected crossed and saw twice the threshold,
        far beyond the trim range.
@@ -32,20 +35,25 @@ changed, and the run or test that covers it. Runs are make targets whose results
      - ``make review-r2r3``: the converter in calibration mode at ss_cold (``benches/calmode.sp``) with trims at full
        magnitude, each comparator's sign set by one bit of its index and then inverted, so every dec bit must follow
        its own trim, including those of stages 3 to 5 whose fold follows B1 in normal mode. The cal bench checks one
-       stage's fold held crossed under cal. Result in ``review/r2r3.txt``.
+       stage's fold held crossed under cal. ``review/r2r3.txt``: 0 wrong dec bits, 0 timed-out and 0 lost
+       conversions (schematic).
    * - R3
      - Calibrated comparators sit within a step of their trip point, so a calibration conversion through the
        binary search overran the time-out and the fallback read as a decision.
      - serious
      - In calibration all nine comparators fire together from stage 1's firing, and dec_valid reports a
        conversion that timed out.
-     - ``make review-r2r3``: every calibration conversion valid. Result in ``review/r2r3.txt``.
+     - ``make review-r2r3``: every calibration conversion valid. ``review/r2r3.txt``: 0 of 8 timed out
+       (schematic).
    * - R4
      - A trim that unbalances the integrating nodes scales with I/gm, about 1.8 times across the corners.
      - serious
      - Binary-weighted trim capacitors on the reference inputs, far plates stepped by a fixed ladder voltage,
        equal dummies on the signal inputs. The sampling capacitors are made of the same unit as the trim.
-     - ``make review-r4``: trim step and range from the cal bench at every corner. Result in ``review/r4.txt``.
+     - ``make review-r4``: trim step and range from the cal bench at every corner, nominal devices. First step
+       2.21 / 2.64 / 2.06 mV and 15 steps 27.8 / 29.0 / 25.9 mV at tt / ss_cold / ff_hot (schematic, first two
+       from ``signoff sim signoff/phebe.toml cal --samples 0``); the first step is over 2 mV at every corner, so
+       the trim is not yet uniform. ``review/r4.txt`` records the run.
    * - R5
      - One decision a reading with 1.5 mV rms noise reads the wrong sign 5.9 % of the time, and the count runs
        away to 15.
@@ -64,7 +72,10 @@ changed, and the run or test that covers it. Runs are make targets whose results
      - About 2000 BSIM4 instances over 128 conversions take at least 16 CPU minutes a ramp.
      - serious
      - Trip points by bisection only, 80 MS/s and agreement in one range, a CPU budget of 10 minutes a ramp.
-     - ``make review-r7``: CPU time of each bench. Result in ``review/r7.txt``.
+     - ``make review-r7``: CPU time of each bench. Not yet recorded by the target; a ramp took about 72 CPU
+       minutes at tt (``/usr/bin/time`` over four ramps sharing eight cores), far over the budget of 10, about 4
+       minutes of it in ngspice reading the kit's models. The cal bench takes about 2 CPU minutes a corner
+       (``review/r4.txt``).
    * - R8
      - A 0.26 LSB ramp step leaves each transistor transition uncertain by 0.13 LSB, so a true 0.45 LSB model
        error could pass.
@@ -77,8 +88,9 @@ changed, and the run or test that covers it. Runs are make targets whose results
      - serious
      - Bottom-plate sampling, so input and residues share one gain, and a threshold pair that copies the signal
        path.
-     - ``make review-r9``: signal, residue and threshold gains of the sampler measured separately. Result in
-       ``review/r9.txt``.
+     - ``make review-r9``: signal, residue and threshold gains of the sampler measured separately.
+       ``review/r9.txt``: 0.3599, 0.3592 and 0.3596 at tt, residue 0.20 % low (schematic, comparator load by a
+       stand-in capacitor).
    * - R10
      - The residue step of stage n+1 kicks the line pair of stage n while it decides.
      - minor
