@@ -50,10 +50,9 @@ changed, and the run or test that covers it. Runs are make targets whose results
      - serious
      - Binary-weighted trim capacitors on the reference inputs, far plates stepped by a fixed ladder voltage,
        equal dummies on the signal inputs. The sampling capacitors are made of the same unit as the trim.
-     - ``make review-r4``: trim step and range from the cal bench at every corner, nominal devices. First step
-       2.21 / 2.64 / 2.06 mV and 15 steps 27.8 / 29.0 / 25.9 mV at tt / ss_cold / ff_hot (schematic, first two
-       from ``signoff sim signoff/phebe.toml cal --samples 0``); the first step is over 2 mV at every corner, so
-       the trim is not yet uniform. ``review/r4.txt`` records the run.
+     - ``make review-r4``: trim step and range from the cal bench at every corner, nominal devices.
+       ``review/r4.txt``: first step 2.21 / 2.64 / 2.06 mV and 15 steps 27.8 / 29.0 / 25.9 mV at tt / ss_cold /
+       ff_hot (schematic). The first step is over 2 mV at every corner, so the trim is not yet uniform.
    * - R5
      - One decision a reading with 1.5 mV rms noise reads the wrong sign 5.9 % of the time, and the count runs
        away to 15.

@@ -58,8 +58,8 @@ runs one bench of `signoff/phebe.toml` at one corner.
 | Power, tt, 1.8 V, 27 C, 50 MS/s, 1.6 Vpp | 1.63 mW (missed) | 1.0 mW | ramp at tt |
 | Longest search, sampling edge to done, tt / ss_cold / ff_hot | 8.7 / 12.6 / 7.6 ns | | ramp runs |
 | Decision time at 5 mV from the trip point, ss_cold | 0.66 ns | 1.6 ns | `signoff sim ... decision --corner ss_cold` |
-| Untrimmed offset of one stage, no mismatch, tt | 5.75 mV | reported | `signoff sim ... cal --corner tt --samples 0` |
-| First trim step / 15 steps, tt | 2.21 mV / 27.8 mV | at most 2 mV a step, about 30 mV | same run |
+| Untrimmed offset of one stage, no mismatch, tt / ss_cold / ff_hot | 5.97 / 0.65 / 6.69 mV | reported | `make review-r4` |
+| First trim step / 15 steps, tt / ss_cold / ff_hot | 2.21 / 2.64 / 2.06 mV, 27.8 / 29.0 / 25.9 mV | at most 2 mV a step, about 30 mV | same run |
 | Calibration mode, dec bits not following their trims / timed-out conversions, tt | 0 / 0 | 0 | `signoff sim ... calmode --corner tt` |
 | Calibration mode at ss_cold, same two figures | 0 / 0 | 0 | `make review-r2r3` |
 | Sampler gains, signal / residue / threshold, tt | 0.3599 / 0.3592 / 0.3596 | equal | `make review-r9` |
