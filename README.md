@@ -63,6 +63,7 @@ runs one bench of `signoff/phebe.toml` at one corner.
 | Calibration mode, dec bits not following their trims / timed-out conversions, tt | 0 / 0 | 0 | `signoff sim ... calmode --corner tt` |
 | Calibration mode at ss_cold, same two figures | 0 / 0 | 0 | `make review-r2r3` |
 | Sampler gains, signal / residue / threshold, tt | 0.3599 / 0.3592 / 0.3596 | equal | `make review-r9` |
+| Untrimmed offset, larger of one stage's two comparators, 8 mismatch samples, tt / ff_hot | 1.4 to 26.8 / 2.5 to 30.4 mV | reported (trim covers about 28 mV) | `signoff run`, cal bench with fixed seeds |
 | Missing codes at 80 MS/s, tt, 0.8 Vpp (stretch) | 0, with 4 fall-backs | 0 | ramp at tt |
 
 Rows that are not met, and parts not yet built (the calibration controller, the model, the drawn stage), stand in
