@@ -66,6 +66,10 @@ runs one bench of `signoff/phebe.toml` at one corner.
 | Untrimmed offset, larger of one stage's two comparators, 8 mismatch samples, tt / ff_hot | 1.4 to 26.8 / 2.5 to 30.4 mV | reported (trim covers about 28 mV) | `signoff run`, cal bench with fixed seeds |
 | Missing codes at 80 MS/s, tt, 0.8 Vpp (stretch) | 0, with 4 fall-backs | 0 | ramp at tt |
 
+The ramps at tt are plotted in `doc/plots/ramp_tt_0v8.png` and `doc/plots/ramp_tt_1v6.png`, made by
+`benches/ramp_plot.py` from the ramp runs of `signoff run` at tt (schematic); the fall-backs show as single samples
+one code below their neighbours at a transition.
+
 Rows that are not met, and parts not yet built (the calibration controller, the model, the drawn stage), stand in
 `signoff/pending` with their reasons. A ramp of 130 conversions takes about 72 CPU minutes at tt (ngspice user time,
 four ramps running together on eight cores), against a budget of 10; about 4 minutes of that is ngspice reading the
