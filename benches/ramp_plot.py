@@ -28,8 +28,7 @@ def main():
         sys.exit(f"ramp_plot: {error}")
 
     time, clock = waves["clk"]
-    above = clock > clock.max() / 2
-    edges = time[1:][above[1:] & ~above[:-1]]
+    edges = ramp.rising_edges(time, clock)
     period = float(np.median(np.diff(edges)))
     codes = ramp.codes_from_bits(time, [waves[name] for name in NAMES[2:7]], edges[3:131], period)
     vid = ramp.ramp_inputs(fs_vpp)

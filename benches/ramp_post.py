@@ -33,8 +33,7 @@ def main():
         sys.exit(f"ramp: {error}")
 
     time, clock = waves["clk"]
-    above = clock > clock.max() / 2
-    edges = time[1:][above[1:] & ~above[:-1]]
+    edges = ramp.rising_edges(time, clock)
     if len(edges) < DROPPED + SAMPLES + 1:
         sys.exit(f"ramp: {len(edges)} clock edges, need {DROPPED + SAMPLES + 1}")
 

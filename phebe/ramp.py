@@ -60,10 +60,15 @@ def code_reversals(codes):
     return int(np.sum(np.diff(codes) < 0))
 
 
+def rising_edges(time, voltage):
+    """Times of the samples where a logic wave first lies above half its highest voltage."""
+    high = voltage > voltage.max() / 2
+    return time[1:][high[1:] & ~high[:-1]]
+
+
 def search_times(time, done, edges):
     """Time from each sampling edge to the rise of done that ends its search."""
-    high = done > done.max() / 2
-    rises = time[1:][high[1:] & ~high[:-1]]
+    rises = rising_edges(time, done)
     result = []
     for start, stop in zip(edges, list(edges[1:]) + [np.inf]):
         inside = rises[(rises > start) & (rises < stop)]

@@ -177,3 +177,13 @@ def test_search_that_never_ends_fails():
     done = np.where(time > 30e-9, 1.8, 0.0)
     with pytest.raises(ValueError, match="no end of search"):
         ramp.search_times(time, done, np.array([0.0, 20e-9]))
+
+
+def test_rising_edges_skip_falling_edges():
+    time = np.arange(10) * 1e-9
+    wave = np.array([0, 0, 1.8, 1.8, 0, 0, 0, 1.8, 0, 1.8])
+    assert rising_edges_ns(time, wave) == pytest.approx([2, 7, 9])
+
+
+def rising_edges_ns(time, wave):
+    return (ramp.rising_edges(time, wave) * 1e9).tolist()
