@@ -7,10 +7,14 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all netlists sim check test signoff review review-r1 review-r2r3 review-r4 review-r7 review-r9
+.PHONY: all setup netlists sim check test signoff review review-r1 review-r2r3 review-r4 review-r7 review-r9
 all: netlists
 
 netlists: $(NETLISTS)
+
+# Python packages the measurements, plots and tests import
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # xschem exits 1 without a netlist when HOME has no .xschem folder
 build/xschem/%.spice: xschem/%.sch

@@ -52,6 +52,7 @@ def main():
     print(f"search_ns = {search.max() * 1e9:.3f}")
     print(f"missing_codes = {ramp.missing_codes(codes, vid, fs_vpp)}")
     print(f"code_reversals = {ramp.code_reversals(codes)}")
+    print(f"transition_error_lsb = {ramp.transition_errors(codes, vid, fs_vpp).max():.3f}")
     print(f"power_mw = {power * 1e3:.4f}")
 
 

@@ -60,6 +60,39 @@ def code_reversals(codes):
     return int(np.sum(np.diff(codes) < 0))
 
 
+def transition_errors(codes, vid, fs_vpp):
+    """Distance in LSB from each transition's ideal place to the midpoint of the two samples that bracket it.
+
+    Transition k lies between codes k - 1 and k, ideally at -fs_vpp/2 + k LSB. Every adjacent pair of samples
+    whose codes straddle it, rising or falling, brackets it, and the worst of those midpoints counts. A transition
+    that the ramp never crosses lies beyond one end, and is placed half a step past that end.
+    """
+    codes = np.asarray(codes)
+    vid = np.asarray(vid, dtype=float)
+    if codes.shape != vid.shape or codes.size < 2:
+        raise ValueError("codes and inputs must be equal lists of two samples or more")
+    if np.any((codes < 0) | (codes >= CODES)) or np.any(codes != np.round(codes)):
+        raise ValueError(f"codes must be whole numbers from 0 to {CODES - 1}")
+    step = np.diff(vid)
+    if np.any(step <= 0):
+        raise ValueError("ramp inputs must increase")
+    lsb = fs_vpp / CODES
+    middle = (vid[:-1] + vid[1:]) / 2
+    errors = np.empty(CODES - 1)
+    for k in range(1, CODES):
+        below = codes < k
+        crossing = below[:-1] != below[1:]
+        if crossing.any():
+            places = middle[crossing]
+        elif below.all():
+            places = np.array([vid[-1] + step[-1] / 2])
+        else:
+            places = np.array([vid[0] - step[0] / 2])
+        ideal = -fs_vpp / 2 + k * lsb
+        errors[k - 1] = np.max(np.abs(places - ideal)) / lsb
+    return errors
+
+
 def rising_edges(time, voltage):
     """Times of the samples where a logic wave first lies above half its highest voltage."""
     high = voltage > voltage.max() / 2

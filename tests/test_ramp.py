@@ -187,3 +187,64 @@ def test_rising_edges_skip_falling_edges():
 
 def rising_edges_ns(time, wave):
     return (ramp.rising_edges(time, wave) * 1e9).tolist()
+
+
+def test_ideal_ramp_transitions_within_half_a_step():
+    codes, vid = ideal_codes()
+    errors = ramp.transition_errors(codes, vid, FS)
+    assert errors.shape == (31,)
+    assert errors.max() <= 0.5 * 33 / 127 + 1e-9
+    assert errors.max() > 0.05
+
+
+def test_gain_error_shows_at_the_ends():
+    # a transfer gain of 1.08 puts transition 1 and 31 at 15 LSB / 1.08 from mid-scale, 1.11 LSB off
+    vid = ramp.ramp_inputs(FS)
+    codes = ramp.ideal_code(1.08 * vid, FS)
+    errors = ramp.transition_errors(codes, vid, FS)
+    assert 0.98 < errors.max() < 1.25
+    assert errors[0] > 0.95 and errors[-1] > 0.95
+    assert errors[15] < 0.2
+
+
+def test_offset_of_either_sign_reads_the_same():
+    vid = ramp.ramp_inputs(FS)
+    lsb = FS / 32
+    up = ramp.transition_errors(ramp.ideal_code(vid + 0.6 * lsb, FS), vid, FS).max()
+    down = ramp.transition_errors(ramp.ideal_code(vid - 0.6 * lsb, FS), vid, FS).max()
+    assert 0.47 < up < 0.74 and 0.47 < down < 0.74
+
+
+def test_worst_transition_picked_in_either_half():
+    vid = ramp.ramp_inputs(FS)
+    lsb = FS / 32
+    for low_shift, high_shift in ((0.4, 1.0), (1.0, 0.4)):
+        shifted = np.where(vid < 0, vid + low_shift * lsb, vid + high_shift * lsb)
+        errors = ramp.transition_errors(ramp.ideal_code(shifted, FS), vid, FS)
+        worst = max(low_shift, high_shift)
+        assert worst - 0.14 < errors.max() < worst + 0.14
+
+
+def test_fall_back_counts_its_far_bracket():
+    codes, vid = ideal_codes()
+    first = int(np.argmax(codes == 10))
+    codes[first + 2] = 9
+    errors = ramp.transition_errors(codes, vid, FS)
+    assert errors[9] > 1.5 * 33 / 127
+
+
+def test_transition_beyond_the_ramp_is_far():
+    codes, vid = ideal_codes()
+    codes = np.minimum(codes, 30)
+    errors = ramp.transition_errors(codes, vid, FS)
+    assert errors[30] > 1.5
+
+
+def test_transition_errors_reject_garbled_input():
+    codes, vid = ideal_codes()
+    with pytest.raises(ValueError):
+        ramp.transition_errors(codes[:-1], vid, FS)
+    with pytest.raises(ValueError):
+        ramp.transition_errors(np.where(codes == 31, 32, codes), vid, FS)
+    with pytest.raises(ValueError):
+        ramp.transition_errors(codes, vid[::-1], FS)
