@@ -2,7 +2,8 @@ Design review findings
 ======================
 
 The plan of Phebe was reviewed before any circuit was drawn, by reading and hand calculation. A second reading of
-the plan and the specification added cases S1 and S2. This table keeps each finding, how serious it is, what was
+the plan and the specification added cases S1 and S2. Cases C1 to C12 come from measurements of the first
+converter and a reading of the revised plan. This table keeps each finding, how serious it is, what was
 changed, and the run or test that covers it. Runs are make targets whose results are written under ``review/``;
 "not yet built" means the part that the run needs does not exist yet.
 
@@ -139,3 +140,87 @@ changed, and the run or test that covers it. Runs are make targets whose results
        dec wires, and the planted fault ``tests/faults/trim_bus_swap.patch`` swaps the buses of comparators 5 and 6
        and must fail them. ``make review-r2r3`` repeats the run at ss_cold. The run with the controller is not yet
        built and stands in the pending list.
+   * - C1
+     - Each residue selector output kept the last residue on about 150 fF of switch junctions and dumped it onto
+       the next line it selected, so the code fell back by one step at 9 transitions of the 0.8 Vpp ramp at tt.
+     - serious
+     - The selection moves onto the signal bottom plates: each residue choice is one phebe_residue cell whose
+       single-device switches connect a stage copy pair straight to one slice's plates, signed by B1. No
+       intermediate node remains.
+     - Not yet in the converter: the memory bench comes with the rebuilt residue path. The ramps at tt still fall
+       back by one step at 9 (0.8 Vpp) and 3 (1.6 Vpp) transitions (pending rows code_order_typical and
+       project:review:C1).
+   * - C2
+     - Power was 1.65 mW at tt, half of it the samplers' switch drive.
+     - serious
+     - NMOS-only switches at vcm, single-device residue switches, no control decoding in the samplers (one driver
+       a phase net in the sequencer), a time-out chain without MIM loads.
+     - Not yet in the converter: power at tt is still 1.63 mW (pending rows power and project:review:C2).
+   * - C3
+     - The cal bench fed the residues through 1 kohm with no decoupling and read the threshold at another time
+       than its sampling, and printed 6 mV of offset that the comparator does not have.
+     - serious
+     - Residues from decoupled sources like the stage copies, through phebe_residue cells; threshold read at the
+       sampling instant; offset at zero threshold compared with the offset at the stage's threshold.
+     - Not yet built: the cal bench still feeds the residues through 1 kohm (pending row project:review:C3).
+   * - C4
+     - The charge-sharing gain was 0.34, so the comparator's offset reached the input three times larger.
+     - serious
+     - Cs of 35 cells of cap_mim_m3_1 1.2 um x 1.2 um, the trim unit one cell of that array, smaller switch
+       junctions on the top node.
+     - Not yet in the converter: g is still 0.34, and the 30-sample offset run does not exist yet (pending row
+       project:review:C4).
+   * - C5
+     - MIM-loaded delay cells slowed 1.8 times from tt to ss_cold against 1.45 times for the search.
+     - serious
+     - A time-out from a chain of plain cells, 1.25 to 1.3 times the slowest code at every corner.
+     - Not yet in the converter: the time-out chain still has MIM loads (pending rows project:review:C5 and R1).
+   * - C6
+     - A ramp took about 72 CPU minutes at tt.
+     - serious
+     - Fewer transistors: no decoding in the samplers, NMOS-only switches, four-device residue cells.
+     - Not yet in the converter: a ramp still takes about 72 CPU minutes at tt (pending row project:review:R7).
+       ngspice's parameter expansion grows about as the 1.7th power of the number of kit instances and does not
+       depend on the schematics' junction expressions or on the low-Vt models (small decks of 100 to 800 nfet_01v8
+       instances), so only fewer instances cut it.
+   * - C7
+     - Transfer gain of 1.08 and codes up to 2 LSB off at tt.
+     - serious
+     - Cause found with block runs (``doc/notes/transfer-gain.md``): the ladder line pairs shrink by 3 to 5 %
+       while converting, because every residue use and threshold sample forms a loop current from a p line into
+       its n line that opposes the ladder current. Less charge a use (no selector junctions), pair decoupling
+       and 32 ohm stage copies. The ramp prints the largest transition error.
+     - Cause measured with ``review/review.toml`` bench transfer_gain on the first converter at tt: line pairs 2.5 to
+       4.8 % short after ten conversions, residues on the plates 5 to 7 % short, the sampled input within 0.2 %. The
+       ramp now prints transition_error_lsb, held by the project's row transition_accuracy at 0.3 LSB (pending until
+       the fix is in the converter).
+   * - C8
+     - The first trim step read 2.06 to 2.64 mV over the corners.
+     - minor
+     - See C11. The cal bench prints each comparator's step.
+     - Not yet in the converter: the first step still reads 2.06 to 2.64 mV (``review/r4.txt``, pending rows
+       project:review:R4 and C11).
+   * - C9
+     - A time-out of at most 8 ns at tt that tracks the search is under the 13 ns floor at ss_cold.
+     - serious
+     - The 8 ns bound is dropped; the time-out is 1.25 to 1.3 times the slowest code at every corner.
+     - Not yet in the converter: the time-out chain still has MIM loads (pending rows project:review:C5 and R1).
+   * - C10
+     - Resetting selector outputs to vcm would draw the node's full charge from a line at every conversion.
+     - serious
+     - No selector output node at all (C1); a line now gives (Cs(1 - g) + junctions) times the step a use.
+     - Not yet in the converter (see C1).
+   * - C11
+     - A 1 um2 trim unit against a differently drawn Cs moves the step with the MIM corner, and its mismatch puts
+       3 % of comparators over 2 mV.
+     - serious
+     - The trim unit is one cell of the Cs array and the far-plate step is 62.5 mV of the ladder, so the step is
+       Vs/35 = 1.79 mV.
+     - Not yet in the converter: the first step still reads 2.06 to 2.64 mV (``review/r4.txt``, pending rows
+       project:review:R4 and C11).
+   * - C12
+     - The ladder's 200 uA from 1.3 V is 260 uW, trim rails idle at zero trim save nothing once calibrated, and
+       CPU was budgeted for the ramp only.
+     - minor
+     - Ladder budget 260 uW, trim rails counted, 870 uW in all; cal and model runs budgeted.
+     - Budgets in the plan; the power row and the CPU record (R7) check them once the fixes are in.

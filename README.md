@@ -65,6 +65,7 @@ runs one bench of `signoff/phebe.toml` at one corner.
 | Sampler gains, signal / residue / threshold, tt | 0.3599 / 0.3592 / 0.3596 | equal | `make review-r9` |
 | Untrimmed offset, larger of one stage's two comparators, 8 mismatch samples, tt / ff_hot | 1.4 to 26.8 / 2.5 to 30.4 mV | reported (trim covers about 28 mV) | `signoff run`, cal bench with fixed seeds |
 | Missing codes at 80 MS/s, tt, 0.8 Vpp (stretch) | 0, with 4 fall-backs | 0 | ramp at tt |
+| Largest transition error on the ramp, tt, 0.8 / 1.6 Vpp | not yet recorded; the line pairs shrink 2.5 to 4.8 % while converting (`doc/notes/transfer-gain.md`) | 0.3 LSB | ramp at tt, `transition_error_lsb` |
 
 The ramps at tt are plotted in `doc/plots/ramp_tt_0v8.png` and `doc/plots/ramp_tt_1v6.png`, made by
 `benches/ramp_plot.py` from the ramp runs of `signoff run` at tt (schematic); the fall-backs show as single samples
@@ -77,18 +78,20 @@ kit's models for some 3,000 devices.
 
 ## Building and checking
 
-The project needs the SKY130 kit under `$PDK_ROOT`, xschem, ngspice, GNU make, Python 3 with NumPy and pytest, and
-`signoff`, the project's sign-off tool. Only the last line of `signoff run`, when it reads SIGNOFF PASS, is a
+The project needs the SKY130 kit under `$PDK_ROOT`, xschem, ngspice, GNU make, Python 3, and `signoff`, the
+project's sign-off tool. `make setup` installs every Python package the project imports (NumPy, SciPy, Matplotlib
+and pytest, listed in `requirements.txt`). Only the last line of `signoff run`, when it reads SIGNOFF PASS, is a
 sign-off; SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
+| `make setup` | Installs the Python packages of `requirements.txt` with pip |
 | `make` | Netlists every xschem leaf cell into `build/xschem/` |
 | `make sim` | Runs the converter on the 1.6 Vpp ramp at typical, prints the codes and writes `build/ramp_tt.png` |
 | `make check` | The test command: pytest, then `signoff run` on every configuration in `signoff/` |
 | `make review` | The design review runs, which write their results under `review/` |
 
-`.ci/run` installs what the checks import, runs `make check` and prints `signoff/pending`.
+`.ci/run` runs `make setup`, then `make check`, and prints `signoff/pending`.
 
 ## Layout of the sources
 
