@@ -193,7 +193,7 @@ changed, and the run or test that covers it. Runs are make targets whose results
      - Cause measured with ``review/review.toml`` bench transfer_gain on the first converter at tt: line pairs 2.5 to
        4.8 % short after ten conversions, residues on the plates 5 to 7 % short, the sampled input within 0.2 %. The
        ramp now prints transition_error_lsb, held by the project's row transition_accuracy at 0.3 LSB (pending until
-       the fix is in the converter).
+       the fix is in the converter). ``signoff run`` at tt: 1.21 LSB (0.8 Vpp) and 1.65 LSB (1.6 Vpp), schematic.
    * - C8
      - The first trim step read 2.06 to 2.64 mV over the corners.
      - minor

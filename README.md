@@ -65,7 +65,7 @@ runs one bench of `signoff/phebe.toml` at one corner.
 | Sampler gains, signal / residue / threshold, tt | 0.3599 / 0.3592 / 0.3596 | equal | `make review-r9` |
 | Untrimmed offset, larger of one stage's two comparators, 8 mismatch samples, tt / ff_hot | 1.4 to 26.8 / 2.5 to 30.4 mV | reported (trim covers about 28 mV) | `signoff run`, cal bench with fixed seeds |
 | Missing codes at 80 MS/s, tt, 0.8 Vpp (stretch) | 0, with 4 fall-backs | 0 | ramp at tt |
-| Largest transition error on the ramp, tt, 0.8 / 1.6 Vpp | not yet recorded; the line pairs shrink 2.5 to 4.8 % while converting (`doc/notes/transfer-gain.md`) | 0.3 LSB | ramp at tt, `transition_error_lsb` |
+| Largest transition error on the ramp, tt, 0.8 / 1.6 Vpp | 1.21 / 1.65 LSB (missed; the line pairs shrink 2.5 to 4.8 % while converting, `doc/notes/transfer-gain.md`) | 0.3 LSB | `signoff run`, ramp at tt |
 
 The ramps at tt are plotted in `doc/plots/ramp_tt_0v8.png` and `doc/plots/ramp_tt_1v6.png`, made by
 `benches/ramp_plot.py` from the ramp runs of `signoff run` at tt (schematic); the fall-backs show as single samples
