@@ -7,7 +7,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all setup netlists sim check test signoff review review-r1 review-r2r3 review-r4 review-r7 review-r9
+.PHONY: all setup netlists sim check test signoff review review-r1 review-r2r3 review-r4 review-r7 review-r9 review-offset
 all: netlists
 
 netlists: $(NETLISTS)
@@ -37,7 +37,7 @@ signoff: netlists
 check: netlists test signoff
 
 # design review runs, each records its result under review/
-review: review-r1 review-r2r3 review-r4 review-r7 review-r9
+review: review-r1 review-r2r3 review-r4 review-r7 review-r9 review-offset
 
 # Each run writes what it printed, its exit status and its CPU time (ngspice runs as a child of signoff).
 RECORD = record() { out=$$1; shift; { echo "\# make $$(basename $$out .txt): $$*"; \
@@ -64,3 +64,9 @@ review-r7: netlists
 review-r9: netlists
 	@$(RECORD) review/r9.txt signoff sim review/review.toml sampler --corner tt
 	@cat review/r9.txt
+
+# untrimmed offsets of one stage over 30 fixed-seed mismatch samples at tt, two simulations at a time
+review-offset: netlists
+	@$(RECORD) review/offset_run.txt signoff sim review/review.toml cal --corner tt --samples 30 -j 2 --out build/review-offset
+	@{ cat review/offset_run.txt; $(PYTHON) -m phebe.offsets build/review-offset/spec/cal; } > review/offset.txt; rm review/offset_run.txt
+	@cat review/offset.txt

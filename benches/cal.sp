@@ -1,12 +1,16 @@
-* cal: trip points of stage 3's comparators by bisection, and the fold held crossed under cal
-* The trip points are found with cal = 0, because calibration mode keeps the residue switches off and leaves nothing to
-* sweep. Each slice's residue line pair is the swept input, and both slices are bisected in the same transients.
-* Two last conversions with cal = 1, the fold input held crossed and trim 15 of each sign check that both comparators
-* follow their trim, which a crossed fold would overrule with twice the threshold.
+* cal: trip points of stage 3's comparators by bisection, trim steps, and the fold held crossed under cal
+* Each slice's residue line pair is the swept input, fed through a phebe_residue cell from a source built like the
+* ladder's stage copies, with the fold crossed as for B1 = 0; the trip lies where the residue equals threshold plus
+* offset. The threshold is read at the sampling instant. threshold_at_zero = 1 ties tp and tn to vcm instead of the
+* ladder's stage-3 lines, which must give the same offset.
+* Until phebe_sequencer is wired in, standard cells stand in for its fold and tracking gates, with the fold input
+* held crossed; in calibration mode they must force the fold straight, which trim 15 of each sign then shows.
 .include spice/phebe_slice.sp
 .include spice/phebe_stage.sp
 
+.param threshold_at_zero = 0
 .param rngv = {fs_vpp > 1.2 ? vdd : 0}
+.param calv = 0 residue_on = 1
 
 vvdd vdd 0 {vdd}
 vh half 0 {vdd/2}
@@ -14,39 +18,78 @@ vvref vrefsrc 0 {vref}
 rref vrefsrc vref 10
 vrng rng 0 {rngv}
 
-xladder vdd 0 vref rng vcm vtl vth s2p8 s2n8 s3tp s3tn s3p8 s3n8 s4tp s4tn s4p4 s4n4 s4p8 s4n8 s4p12 s4n12
-+ s5tp s5tn s5p2 s5n2 s5p4 s5n4 s5p6 s5n6 s5p8 s5n8 s5p10 s5n10 s5p12 s5n12 s5p14 s5n14 phebe_ladder
+xladder vdd 0 vref rng vcm ladder_vtl ladder_vth s2p8 s2n8 s3tp s3tn s3p8 s3n8 s4tp s4tn s4p4 s4n4 s4p8 s4n8
++ s4p12 s4n12 s5tp s5tn s5p2 s5n2 s5p4 s5n4 s5p6 s5n6 s5p8 s5n8 s5p10 s5n10 s5p12 s5n12 s5p14 s5n14 phebe_ladder
 
-* input at the common mode, residues swept from bench sources through 1 kohm
-vip ipsrc 0 0.9
-vin insrc 0 0.9
-rip ipsrc vip 50
-rin insrc vin 50
+* the stage's threshold lines: the ladder's stage-3 pair, or vcm on both (a bench selector, 1 mohm or open)
+.param ladder_ohms = {threshold_at_zero == 1 ? 1e12 : 1e-3}
+.param zero_ohms = {threshold_at_zero == 1 ? 1e-3 : 1e12}
+rtpline s3tp tp {ladder_ohms}
+rtnline s3tn tn {ladder_ohms}
+rtpzero vcm tp {zero_ohms}
+rtnzero vcm tn {zero_ohms}
+
+* bench sources built like the ladder's stage copies: 130 ohm of res_high_po and 0.5 pF
+.subckt line out level=0.9
+vline src 0 {level}
+xrline src out 0 sky130_fd_pr__res_high_po w=5.73 l=1
+xcline out 0 sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+.ends
+xvtl vtl line level=0.1
+xvth vth line level=0.1625
 vlop lopsrc 0 0.9
 vlon lonsrc 0 0.9
 vhip hipsrc 0 0.9
 vhin hinsrc 0 0.9
-rlop lopsrc lorp 1k
-rlon lonsrc lorn 1k
-rhip hipsrc hirp 1k
-rhin hinsrc hirn 1k
+xrlop lopsrc lop 0 sky130_fd_pr__res_high_po w=5.73 l=1
+xrlon lonsrc lon 0 sky130_fd_pr__res_high_po w=5.73 l=1
+xrhip hipsrc hip 0 sky130_fd_pr__res_high_po w=5.73 l=1
+xrhin hinsrc hin 0 sky130_fd_pr__res_high_po w=5.73 l=1
+xclop lop 0 sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+xclon lon 0 sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+xchip hip 0 sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+xchin hin 0 sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 
-* phases through standard-cell buffers, 100 ps edges at their inputs
+* input at the common mode
+vip ipsrc 0 0.9
+vin insrc 0 0.9
+rip ipsrc vip 50
+rin insrc vin 50
+
+* phases: sampling edge at 2 ns, residue at 3.1 ns, both comparators clocked at 4.6 ns
 vtop topsrc 0 pwl(0 {vdd} 2n {vdd} 2.1n 0)
-vtrk trksrc 0 pwl(0 {vdd} 2.3n {vdd} 2.4n 0)
-vhold holdsrc 0 pwl(0 0 2.6n 0 2.7n {vdd})
-vres ressrc 0 pwl(0 0 2.9n 0 3.0n {vdd})
-vck cksrc 0 pwl(0 0 4.4n 0 4.5n {vdd})
-vfx fxsrc 0 pwl(0 0 2.9n 0 3.0n {vdd})
-vcal calsrc 0 0
+vtrk trksrc 0 pwl(0 {vdd} 2.15n {vdd} 2.25n 0)
+vhold holdsrc 0 pwl(0 0 2.3n 0 2.4n {vdd})
+vvcmon vcmsrc 0 pwl(0 0 2.3n 0 2.4n {vdd} 3n {vdd} 3.1n {vdd*(1 - residue_on)})
+vres ressrc 0 pwl(0 0 3.1n 0 3.2n {vdd*residue_on})
+vck cksrc 0 pwl(0 0 4.6n 0 4.7n {vdd})
+vcal cal 0 {calv}
+vb1 b1 0 0
 xbtop topsrc 0 0 vdd vdd top sky130_fd_sc_hd__buf_4
 xbtrk trksrc 0 0 vdd vdd trk sky130_fd_sc_hd__buf_4
 xbhold holdsrc 0 0 vdd vdd hold sky130_fd_sc_hd__buf_4
-xbres ressrc 0 0 vdd vdd res sky130_fd_sc_hd__buf_2
+xbvcm vcmsrc 0 0 vdd vdd vcm_on sky130_fd_sc_hd__buf_2
+xbres ressrc 0 0 vdd vdd pos sky130_fd_sc_hd__buf_2
+xires ressrc 0 0 vdd vdd posb sky130_fd_sc_hd__inv_2
 xbck1 cksrc 0 0 vdd vdd cklo sky130_fd_sc_hd__buf_2
 xbck2 cksrc 0 0 vdd vdd ckhi sky130_fd_sc_hd__buf_2
-xbfx fxsrc 0 0 vdd vdd fx sky130_fd_sc_hd__buf_2
-xbcal calsrc 0 0 vdd vdd cal sky130_fd_sc_hd__buf_2
+
+* stand-in for the sequencer's gating: tracking by cal, and the fold forced straight by cal, each net buffered
+xgsig cal trk 0 0 vdd vdd sig_gate sky130_fd_sc_hd__and2b_1
+xgsigb cal trk 0 0 vdd vdd sigb_gate sky130_fd_sc_hd__nand2b_1
+xgcal cal trk 0 0 vdd vdd cal_gate sky130_fd_sc_hd__and2_1
+xgcalb cal trk 0 0 vdd vdd calb_gate sky130_fd_sc_hd__nand2_1
+xgstraight b1 cal hold 0 0 vdd vdd straight_gate sky130_fd_sc_hd__o21a_1
+xgcrossed b1 cal hold 0 0 vdd vdd crossed_gate sky130_fd_sc_hd__nor3b_1
+xdsig sig_gate 0 0 vdd vdd sig_trk sky130_fd_sc_hd__buf_4
+xdsigb sigb_gate 0 0 vdd vdd sig_trkb sky130_fd_sc_hd__buf_4
+xdcal cal_gate 0 0 vdd vdd cal_trk sky130_fd_sc_hd__buf_2
+xdcalb calb_gate 0 0 vdd vdd cal_trkb sky130_fd_sc_hd__buf_2
+xdstraight straight_gate 0 0 vdd vdd straight sky130_fd_sc_hd__buf_4
+xdcrossed crossed_gate 0 0 vdd vdd crossed sky130_fd_sc_hd__buf_4
+xgthr trk 0 0 vdd vdd thr_trk sky130_fd_sc_hd__buf_2
+xgthrb trk 0 0 vdd vdd thr_trkb sky130_fd_sc_hd__inv_2
+xgfold hold 0 0 vdd vdd thr_fold sky130_fd_sc_hd__buf_4
 
 * trim pins, static
 vlots lots 0 0
@@ -60,21 +103,24 @@ vhim2 him2 0 0
 vhim1 him1 0 0
 vhim0 him0 0 0
 
-xstage vdd 0 vcm vip vin s3tp s3tn lorp lorn hirp hirn trk top hold res 0 fx cal
-+ cklo ckhi lop lon hip hin vtl vth lots lom3 lom2 lom1 lom0 hits him3 him2 him1 him0 phebe_stage
+xstage vdd 0 vcm vip vin tp tn lobp lobn hibp hibn sig_trk sig_trkb cal_trk cal_trkb thr_trk thr_trkb
++ top hold vcm_on vcm_on straight crossed thr_fold cklo ckhi lop_out lon_out hip_out hin_out vtl vth
++ lots lom3 lom2 lom1 lom0 hits him3 him2 him1 him0 phebe_stage
+xreslo vdd 0 lop lon pos posb 0 vdd lobp lobn phebe_residue
+xreshi vdd 0 hip hin pos posb 0 vdd hibp hibn phebe_residue
 
 * next-stage load on the outputs
-xlo lop lon 0 0 vdd vdd lodone sky130_fd_sc_hd__or2_1
-xhi hip hin 0 0 vdd vdd hidone sky130_fd_sc_hd__or2_1
+xlo lop_out lon_out 0 0 vdd vdd lodone sky130_fd_sc_hd__or2_1
+xhi hip_out hin_out 0 0 vdd vdd hidone sky130_fd_sc_hd__or2_1
 
 .option klu
-.save v(half) v(lop) v(lon) v(hip) v(hin) v(s3tp) v(s3tn)
-.tran 0.05n 9n
+.save v(half) v(lop_out) v(lon_out) v(hip_out) v(hin_out) v(tp) v(tn) v(top)
+.tran 0.05n 6.5n
 .control
 let trip_lo = vector(3)
 let trip_hi = vector(3)
+let threshold = 0
 let code = 0
-* trim settings: none, +1, +15
 foreach magnitude 0 1 15
   if $magnitude = 0
     alter vlots dc = 0
@@ -100,12 +146,22 @@ foreach magnitude 0 1 15
   alter vhim2 dc = $&v2
   alter vhim1 dc = $&v1
   alter vhim0 dc = $&v0
-* residue R = rp - rn, swept from 0 to 300 mV; the crossed fold trips at R = threshold + offset
-  let lo_low = 0
-  let lo_high = 0.3
-  let hi_low = 0
-  let hi_high = 0.3
-  repeat 11
+* the untrimmed search spans the offsets of a mismatch run; the trimmed ones sit just above it
+  if code = 0
+    let lo_low = -0.04
+    let lo_high = 0.3
+    let hi_low = -0.04
+    let hi_high = 0.3
+    let rounds = 14
+  else
+    let lo_low = trip_lo[0] + threshold + (m - 1)*1.5e-3
+    let lo_high = trip_lo[0] + threshold + m*2.2e-3 + 1e-3
+    let hi_low = trip_hi[0] + threshold + (m - 1)*1.5e-3
+    let hi_high = trip_hi[0] + threshold + m*2.2e-3 + 1e-3
+    let rounds = 9
+  end
+  let round = 0
+  while round < rounds
     let lo_mid = (lo_low + lo_high)/2
     let hi_mid = (hi_low + hi_high)/2
     let a = 0.9 + lo_mid/2
@@ -116,21 +172,23 @@ foreach magnitude 0 1 15
     alter vlon dc = $&b
     alter vhip dc = $&c
     alter vhin dc = $&d
-    tran 0.05n 9n
-    let n = length(v(lop))
-    let lo_above = v(lop)[n-1] gt v(half)[0]
-    let lo_below = v(lon)[n-1] gt v(half)[0]
-    let hi_above = v(hip)[n-1] gt v(half)[0]
-    let hi_below = v(hin)[n-1] gt v(half)[0]
+    tran 0.05n 6.5n
+    let n = length(v(lop_out))
+    let lo_above = v(lop_out)[n-1] gt v(half)[0]
+    let lo_below = v(lon_out)[n-1] gt v(half)[0]
+    let hi_above = v(hip_out)[n-1] gt v(half)[0]
+    let hi_below = v(hin_out)[n-1] gt v(half)[0]
+* a comparator still undecided at the end sits on its trip point; the calibration-mode runs below catch a
+* comparator that never decides
     if lo_above eq lo_below
-      echo "cal: lo comparator undecided"
-      quit 1
+      let lo_low = lo_mid
+      let lo_high = lo_mid
     end
     if hi_above eq hi_below
-      echo "cal: hi comparator undecided"
-      quit 1
+      let hi_low = hi_mid
+      let hi_high = hi_mid
     end
-* crossed fold: outp means R - threshold exceeds the offset, so the trip lies lower
+* crossed fold: outp means the residue exceeds threshold and offset, so the trip lies lower
     if lo_above
       let lo_high = lo_mid
     else
@@ -141,14 +199,26 @@ foreach magnitude 0 1 15
     else
       let hi_low = hi_mid
     end
-    let threshold = v(s3tp)[n-1] - v(s3tn)[n-1]
+* threshold at the sampling instant, when top crosses half supply
+    if code = 0
+      let sampled = vecmin(time + 1e-6*(v(top) gt v(half)[0]))
+      let index = 0
+      while time[index] lt sampled
+        let index = index + 1
+      end
+      let threshold = v(tp)[index] - v(tn)[index]
+    end
+    let round = round + 1
   end
   let trip_lo[code] = (lo_low + lo_high)/2 - threshold
   let trip_hi[code] = (hi_low + hi_high)/2 - threshold
   let code = code + 1
 end
+
 * calibration mode with the fold input still crossed: trim 15 of each sign must win over the offset
-alter vcal dc = 1.8
+alterparam calv = 1.8
+alterparam residue_on = 0
+reset
 alter vlom3 dc = 1.8
 alter vlom2 dc = 1.8
 alter vlom1 dc = 1.8
@@ -162,11 +232,11 @@ let fold_errors = 0
 foreach sign 0 1.8
   alter vlots dc = $sign
   alter vhits dc = $sign
-  tran 0.05n 9n
-  let n = length(v(lop))
+  tran 0.05n 6.5n
+  let n = length(v(lop_out))
   let expected = $sign lt 0.9
-  let lo_above = v(lop)[n-1] gt v(half)[0]
-  let hi_above = v(hip)[n-1] gt v(half)[0]
+  let lo_above = v(lop_out)[n-1] gt v(half)[0]
+  let hi_above = v(hip_out)[n-1] gt v(half)[0]
   if lo_above ne expected
     let fold_errors = fold_errors + 1
   end
@@ -178,12 +248,14 @@ let cal_fold_errors = fold_errors
 let offset_lo = 1e3*trip_lo[0]
 let offset_hi = 1e3*trip_hi[0]
 let offset_before_mv = abs(offset_lo) gt abs(offset_hi) ? abs(offset_lo) : abs(offset_hi)
-let step_lo = 1e3*(trip_lo[1] - trip_lo[0])
-let step_hi = 1e3*(trip_hi[1] - trip_hi[0])
-let trim_step_mv = step_lo gt step_hi ? step_lo : step_hi
+let step_lo_mv = 1e3*(trip_lo[1] - trip_lo[0])
+let step_hi_mv = 1e3*(trip_hi[1] - trip_hi[0])
+let trim_step_mv = step_lo_mv gt step_hi_mv ? step_lo_mv : step_hi_mv
 let range_lo = 1e3*(trip_lo[2] - trip_lo[0])
 let range_hi = 1e3*(trip_hi[2] - trip_hi[0])
 let trim_range_mv = range_lo lt range_hi ? range_lo : range_hi
+let threshold_mv = 1e3*threshold
 print offset_before_mv trim_step_mv trim_range_mv cal_fold_errors
+print offset_lo offset_hi step_lo_mv step_hi_mv threshold_mv
 .endc
 .end

@@ -1,219 +1,269 @@
-* phebe_sampler: path gains, fold, tracking and droop
+* phebe_sampler: path gains, fold, tracking, droop, injection and switch energy
 
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include spice/phebe_slice.sp
 
 * case settings, changed between runs
-.param vip_dc=1.0 vin_dc=0.8 vip_start=0.9 vin_start=0.9
-.param tp_dc=1.0 tn_dc=0.8 rp_dc=0.9 rn_dc=0.9
-.param fs_on=1 fx_on=0 res_on=0 cal_on=0
+.param x_diff=0.2 t_diff=0.2 r_line=0.1 x_start=0 t_step=2n
+.param straight_on=1 crossed_on=0 pos_on=1 neg_on=0 cal_on=0
 
-vsupply vdd 0 {vdd}
+vdut vdd 0 {vdd}
+vdrive vdrive 0 {vdd}
 
-* ladder-side sources
-vvcm vcm_src 0 0.9
-rvcm vcm_src vcm 1k
-cvcm vcm 0 5p
-vtp tp_src 0 {tp_dc}
-rtp tp_src tp 1k
-ctp tp 0 2p
-vtn tn_src 0 {tn_dc}
-rtn tn_src tn 1k
-ctn tn 0 2p
-vrp rp_src 0 {rp_dc}
-rrp rp_src rp 1k
-crp rp 0 2p
-vrn rn_src 0 {rn_dc}
-rrn rn_src rn 1k
-crn rn 0 2p
+* line sources like the ladder's stage copies: 130 ohm of res_high_po and 0.5 pF
+.subckt line out level=0.9
+vline src 0 {level}
+xrline src out 0 sky130_fd_pr__res_high_po w=5.73 l=1
+xcline out 0 sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+.ends
+xvcm vcm line level=0.9
+xtp tp line level={0.9 + t_diff/2}
+xtn tn line level={0.9 - t_diff/2}
+xlp lp line level={0.9 + r_line}
+xln ln line level={0.9 - r_line}
+xvtl vtl line level=0.1
+xvth vth line level=0.1625
+xlidle lidle line level=0.95
+xlidlen lidlen line level=0.85
 
-* input through 50 ohm, stepping 3 ns before the sampling edge
-vvip vip_src 0 pwl(0 {vip_start} 2n {vip_start} 2.1n {vip_dc})
+* input through 50 ohm, stepping at t_step
+vvip vip_src 0 pwl(0 {0.9 + x_start/2} {t_step} {0.9 + x_start/2} {t_step + 20p} {0.9 + x_diff/2})
+vvin vin_src 0 pwl(0 {0.9 - x_start/2} {t_step} {0.9 - x_start/2} {t_step + 20p} {0.9 - x_diff/2})
 rvip vip_src vip 50
-vvin vin_src 0 pwl(0 {vin_start} 2n {vin_start} 2.1n {vin_dc})
 rvin vin_src vin 50
 
-* sequencer phases: sampling edge at 5 ns, conversion ends at 18 ns
-vtop top_src 0 pulse({vdd} 0 5.4n 100p 100p 13n 100n)
-vtrk trk_src 0 pulse({vdd} 0 5.6n 100p 100p 12.8n 100n)
-vhold hold_src 0 pulse(0 {vdd} 5.8n 100p 100p 12.1n 100n)
-vfs fs_src 0 pulse(0 {vdd*fs_on} 5.8n 100p 100p 12.1n 100n)
-vfx fx_src 0 pulse(0 {vdd*fx_on} 8n 100p 100p 9.9n 100n)
-vres res_src 0 pulse(0 {vdd*res_on} 6.5n 100p 100p 11.4n 100n)
-vcal cal_src 0 {vdd*cal_on}
-xbtop top_src 0 0 vdd vdd top sky130_fd_sc_hd__buf_2
-xbtrk trk_src 0 0 vdd vdd trk sky130_fd_sc_hd__buf_2
-xbhold hold_src 0 0 vdd vdd hold sky130_fd_sc_hd__buf_2
-xbfs fs_src 0 0 vdd vdd fs sky130_fd_sc_hd__buf_2
-xbfx fx_src 0 0 vdd vdd fx sky130_fd_sc_hd__buf_2
-xbres res_src 0 0 vdd vdd res sky130_fd_sc_hd__buf_2
-xbcal cal_src 0 0 vdd vdd cal sky130_fd_sc_hd__buf_2
+* phases: sampling edge at 5 ns, residue at 8 ns, end of conversion at 18 ns
+.param drive_trk={vdd*(1 - cal_on)} drive_cal={vdd*cal_on}
+vtop top_src 0 pwl(0 {vdd} 5n {vdd} 5.1n 0 18.5n 0 18.6n {vdd})
+vsig sig_src 0 pwl(0 {drive_trk} 5.15n {drive_trk} 5.25n 0 18.3n 0 18.4n {drive_trk})
+vsigb sigb_src 0 pwl(0 {vdd - drive_trk} 5.15n {vdd - drive_trk} 5.25n {vdd} 18.3n {vdd} 18.4n {vdd - drive_trk})
+vcal cal_src 0 pwl(0 {drive_cal} 5.15n {drive_cal} 5.25n 0 18.3n 0 18.4n {drive_cal})
+vcalb calb_src 0 pwl(0 {vdd - drive_cal} 5.15n {vdd - drive_cal} 5.25n {vdd} 18.3n {vdd} 18.4n {vdd - drive_cal})
+vthr thr_src 0 pwl(0 {vdd} 5.15n {vdd} 5.25n 0 18.3n 0 18.4n {vdd})
+vthrb thrb_src 0 pwl(0 0 5.15n 0 5.25n {vdd} 18.3n {vdd} 18.4n 0)
+vhold hold_src 0 pwl(0 0 5.3n 0 5.4n {vdd} 18n {vdd} 18.1n 0)
+vvcmon vcmon_src 0 pwl(0 0 5.3n 0 5.4n {vdd} 8n {vdd} 8.1n {vdd*(1 - pos_on - neg_on)} 18n {vdd*(1 - pos_on - neg_on)} 18.1n 0)
+vstraight straight_src 0 pwl(0 0 5.3n 0 5.4n {vdd*straight_on} 18n {vdd*straight_on} 18.1n 0)
+vcrossed crossed_src 0 pwl(0 0 5.3n 0 5.4n {vdd*crossed_on} 18n {vdd*crossed_on} 18.1n 0)
+vfold fold_src 0 pwl(0 0 5.3n 0 5.4n {vdd} 18n {vdd} 18.1n 0)
+vpos pos_src 0 pwl(0 0 8.2n 0 8.3n {vdd*pos_on} 17.8n {vdd*pos_on} 17.9n 0)
+vposb posb_src 0 pwl(0 {vdd} 8.2n {vdd} 8.3n {vdd*(1 - pos_on)} 17.8n {vdd*(1 - pos_on)} 17.9n {vdd})
+vneg neg_src 0 pwl(0 0 8.2n 0 8.3n {vdd*neg_on} 17.8n {vdd*neg_on} 17.9n 0)
+vnegb negb_src 0 pwl(0 {vdd} 8.2n {vdd} 8.3n {vdd*(1 - neg_on)} 17.8n {vdd*(1 - neg_on)} 17.9n {vdd})
 
-xdut vdd 0 vcm vip vin tp tn rp rn cip cin crp crn trk top hold res fs fx cal phebe_sampler
+* buffers, each output through a 0 V probe so that the gate charge of every net is known
+xbtop top_src 0 0 vdrive vdrive top_drive sky130_fd_sc_hd__buf_4
+vptop top_drive top 0
+xbsig sig_src 0 0 vdrive vdrive sig_trk_drive sky130_fd_sc_hd__buf_4
+vpsig sig_trk_drive sig_trk 0
+xbsigb sigb_src 0 0 vdrive vdrive sig_trkb_drive sky130_fd_sc_hd__buf_4
+vpsigb sig_trkb_drive sig_trkb 0
+xbcal cal_src 0 0 vdrive vdrive cal_trk_drive sky130_fd_sc_hd__buf_4
+vpcal cal_trk_drive cal_trk 0
+xbcalb calb_src 0 0 vdrive vdrive cal_trkb_drive sky130_fd_sc_hd__buf_4
+vpcalb cal_trkb_drive cal_trkb 0
+xbthr thr_src 0 0 vdrive vdrive thr_trk_drive sky130_fd_sc_hd__buf_4
+vpthr thr_trk_drive thr_trk 0
+xbthrb thrb_src 0 0 vdrive vdrive thr_trkb_drive sky130_fd_sc_hd__buf_4
+vpthrb thr_trkb_drive thr_trkb 0
+xbhold hold_src 0 0 vdrive vdrive hold_drive sky130_fd_sc_hd__buf_4
+vphold hold_drive hold 0
+xbvcmon vcmon_src 0 0 vdrive vdrive vcm_on_drive sky130_fd_sc_hd__buf_4
+vpvcmon vcm_on_drive vcm_on 0
+xbstraight straight_src 0 0 vdrive vdrive straight_drive sky130_fd_sc_hd__buf_4
+vpstraight straight_drive straight 0
+xbcrossed crossed_src 0 0 vdrive vdrive crossed_drive sky130_fd_sc_hd__buf_4
+vpcrossed crossed_drive crossed 0
+xbfold fold_src 0 0 vdrive vdrive thr_fold_drive sky130_fd_sc_hd__buf_4
+vpfold thr_fold_drive thr_fold 0
+xbpos pos_src 0 0 vdrive vdrive pos_drive sky130_fd_sc_hd__buf_4
+vppos pos_drive pos 0
+xbposb posb_src 0 0 vdrive vdrive posb_drive sky130_fd_sc_hd__buf_4
+vpposb posb_drive posb 0
+xbneg neg_src 0 0 vdrive vdrive neg_drive sky130_fd_sc_hd__buf_4
+vpneg neg_drive neg 0
+xbnegb negb_src 0 0 vdrive vdrive negb_drive sky130_fd_sc_hd__buf_4
+vpnegb negb_drive negb 0
 
-* comparator stand-in on each node: its trim array or dummy (40 fF to the trim line) and 5 fF of gate and wire
-vvtrim vtrim_src 0 0.9
-rvtrim vtrim_src vtrim 1k
-cvtrim vtrim 0 2p
-xlcip cip vtrim sky130_fd_pr__cap_mim_m3_1 W=1 L=1 MF=15 m=15
-xlcin cin vtrim sky130_fd_pr__cap_mim_m3_1 W=1 L=1 MF=15 m=15
-xlcrp crp vtrim sky130_fd_pr__cap_mim_m3_1 W=1 L=1 MF=15 m=15
-xlcrn crn vtrim sky130_fd_pr__cap_mim_m3_1 W=1 L=1 MF=15 m=15
-cgcip cip 0 5f
-cgcin cin 0 5f
-cgcrp crp 0 5f
-cgcrn crn 0 5f
+* one slice with its comparator held in reset, the residue cell in use and three idle ones as on a stage-5 hi slice
+xdut vdd 0 vcm vip vin tp tn bp bn sig_trk sig_trkb cal_trk cal_trkb thr_trk thr_trkb top hold vcm_on
++ straight crossed thr_fold 0 outp outn vtl vth 0 0 0 0 0 phebe_slice
+xresidue vdd 0 lp ln pos posb neg negb bp bn phebe_residue
+xidle1 vdd 0 lidle lidlen 0 vdrive 0 vdrive bp bn phebe_residue
+xidle2 vdd 0 lidle lidlen 0 vdrive 0 vdrive bp bn phebe_residue
+xidle3 vdd 0 lidle lidlen 0 vdrive 0 vdrive bp bn phebe_residue
 
+.option klu
 .control
 set num_threads=1
-save cip cin crp crn vcm vip vin xdut.sp_b xdut.sp_t xdut.sn_b xdut.sn_t
+save vdd vip vin tp tn lp ln bp bn xdut.cip xdut.cin xdut.crp xdut.crn xdut.xsampler.sig_top_p xdut.xsampler.sig_top_n
++ vptop#branch vpsig#branch vpsigb#branch vpthr#branch vpthrb#branch vphold#branch
++ vpvcmon#branch vpstraight#branch vpfold#branch vppos#branch vpposb#branch
 
-* input +0.2 V from mid-scale, threshold +0.2 V, bottom plates to vcm
-reset
-tran 10p 18n
-let signal = v(cip) - v(cin)
-let threshold = v(crp) - v(crn)
-let plate = v(xdut.sp_b) - v(xdut.sp_t)
-meas tran plate_start find plate at=1.9n > /dev/null
-meas tran plate_end find plate at=5.3n > /dev/null
-let level1 = plate_start + 0.632121 * (plate_end - plate_start)
-let level3 = plate_start + 0.950213 * (plate_end - plate_start)
-meas tran cross1 when plate=$&level1 cross=1 > /dev/null
-meas tran cross3 when plate=$&level3 cross=1 > /dev/null
-let tau = (cross3 - cross1) / 2
-set track_tau = "$&tau"
-meas tran sig_pos find signal at=15n > /dev/null
-meas tran thr_pos find threshold at=15n > /dev/null
-meas tran early find signal at=8n > /dev/null
-meas tran late find signal at=17.9n > /dev/null
-meas tran cm_cip find v(cip) at=15n > /dev/null
-meas tran cm_cin find v(cin) at=15n > /dev/null
-meas tran cm_vcm find v(vcm) at=15n > /dev/null
-let drift = late - early
-let cm = (cm_cip + cm_cin) / 2 - cm_vcm
-set sig_pos = "$&sig_pos"
-set thr_pos = "$&thr_pos"
-set drift = "$&drift"
-set cm = "$&cm"
+* positive input, threshold and residue
+tran 5p 19n
+let signal = v(xdut.cip) - v(xdut.cin)
+let threshold = v(xdut.crp) - v(xdut.crn)
+meas tran sig_a find signal at=7.9n > /dev/null
+meas tran thr_a find threshold at=7.9n > /dev/null
+meas tran res_a find signal at=11n > /dev/null
+meas tran in_a find v(vip) at=5n > /dev/null
+meas tran in_an find v(vin) at=5n > /dev/null
+meas tran tl_a find v(tp) at=5n > /dev/null
+meas tran tl_an find v(tn) at=5n > /dev/null
+meas tran line_a find v(lp) at=11n > /dev/null
+meas tran line_an find v(ln) at=11n > /dev/null
+let charge = 0
+foreach net vptop vpsig vpsigb vpthr vpthrb vphold vpvcmon vpstraight vpfold vppos vpposb
+  let probe = i($net)
+  let into = integ(probe*(probe gt 0))
+  let charge = charge + into[length(into) - 1]
+end
+set charge = "$&charge"
+let supply = v(vdd)[0]
+set supply = "$&supply"
+set sig_a = "$&sig_a"
+set thr_a = "$&thr_a"
+set res_a = "$&res_a"
+let in_a = in_a - in_an
+let tl_a = tl_a - tl_an
+let line_a = line_a - line_an
+set in_a = "$&in_a"
+set tl_a = "$&tl_a"
+set line_a = "$&line_a"
+destroy all
 
-* input and threshold -0.2 V
-alterparam vip_dc=0.8
-alterparam vin_dc=1.0
-alterparam tp_dc=0.8
-alterparam tn_dc=1.0
+* all three negative
+alterparam x_diff=-0.2
+alterparam t_diff=-0.2
+alterparam pos_on=0
+alterparam neg_on=1
 reset
-tran 10p 18n
-let signal = v(cip) - v(cin)
-let threshold = v(crp) - v(crn)
-meas tran sig_neg find signal at=15n > /dev/null
-meas tran thr_neg find threshold at=15n > /dev/null
-set sig_neg = "$&sig_neg"
-set thr_neg = "$&thr_neg"
-
-* residue of both signs at mid-scale input; the line voltages are read back because
-* each residue step kicks the 2 pF line decoupling, which recovers over about 2 ns
-alterparam vip_dc=0.9
-alterparam vin_dc=0.9
-alterparam tp_dc=1.0
-alterparam tn_dc=0.8
-alterparam res_on=1
-alterparam rp_dc=1.0
-alterparam rn_dc=0.8
-reset
-tran 10p 18n
-let signal = v(cip) - v(cin)
-let lines = v(rp) - v(rn)
-meas tran res_pos find signal at=15n > /dev/null
-meas tran line_pos find lines at=15n > /dev/null
-set res_pos = "$&res_pos"
-set line_pos = "$&line_pos"
-alterparam rp_dc=0.8
-alterparam rn_dc=1.0
-reset
-tran 10p 18n
-let signal = v(cip) - v(cin)
-let lines = v(rp) - v(rn)
-meas tran res_neg find signal at=15n > /dev/null
-meas tran line_neg find lines at=15n > /dev/null
-set res_neg = "$&res_neg"
-set line_neg = "$&line_neg"
-
-* largest residue against an equal input, so only path differences remain
-alterparam vip_dc=1.25
-alterparam vin_dc=0.55
-alterparam rp_dc=1.25
-alterparam rn_dc=0.55
-reset
-tran 10p 18n
-let signal = v(cip) - v(cin)
-let lines = v(rp) - v(rn)
-meas tran cancel find signal at=15n > /dev/null
-meas tran line_cancel find lines at=15n > /dev/null
-set cancel = "$&cancel"
-set line_cancel = "$&line_cancel"
+tran 5p 19n
+let signal = v(xdut.cip) - v(xdut.cin)
+let threshold = v(xdut.crp) - v(xdut.crn)
+meas tran sig_b find signal at=7.9n > /dev/null
+meas tran thr_b find threshold at=7.9n > /dev/null
+meas tran res_b find signal at=11n > /dev/null
+meas tran in_b find v(vip) at=5n > /dev/null
+meas tran in_bn find v(vin) at=5n > /dev/null
+meas tran tl_b find v(tp) at=5n > /dev/null
+meas tran tl_bn find v(tn) at=5n > /dev/null
+meas tran line_b find v(ln) at=11n > /dev/null
+meas tran line_bn find v(lp) at=11n > /dev/null
+set sig_b = "$&sig_b"
+set thr_b = "$&thr_b"
+set res_b = "$&res_b"
+let in_b = in_b - in_bn
+let tl_b = tl_b - tl_bn
+let line_b = line_b - line_bn
+set in_b = "$&in_b"
+set tl_b = "$&tl_b"
+set line_b = "$&line_b"
+destroy all
 
 * crossed fold
-alterparam vip_dc=1.0
-alterparam vin_dc=0.8
-alterparam rp_dc=0.9
-alterparam rn_dc=0.9
-alterparam res_on=0
-alterparam fs_on=0
-alterparam fx_on=1
+alterparam x_diff=0.2
+alterparam neg_on=0
+alterparam straight_on=0
+alterparam crossed_on=1
 reset
-tran 10p 18n
-let signal = v(cip) - v(cin)
-meas tran sig_cross find signal at=15n > /dev/null
+tran 5p 9n
+let signal = v(xdut.cip) - v(xdut.cin)
+meas tran sig_cross find signal at=7.9n > /dev/null
 set sig_cross = "$&sig_cross"
+destroy all
 
-* calibration with fx: the signal pair must take tp - tn straight, ignoring input and residue
+* calibration: the signal pair takes tp - tn and ignores the input
+alterparam straight_on=1
+alterparam crossed_on=0
 alterparam cal_on=1
-alterparam res_on=1
-alterparam vip_dc=0.7
-alterparam vin_dc=1.1
-alterparam rp_dc=0.925
-alterparam rn_dc=0.875
+alterparam x_diff=-0.4
+alterparam t_diff=0.1
+reset
+tran 5p 9n
+let signal = v(xdut.cip) - v(xdut.cin)
+meas tran sig_cal find signal at=7.9n > /dev/null
+meas tran tl_cal find v(tp) at=5n > /dev/null
+meas tran tl_caln find v(tn) at=5n > /dev/null
+set sig_cal = "$&sig_cal"
+let tl_cal = tl_cal - tl_caln
+set tl_cal = "$&tl_cal"
+destroy all
+
+* largest residue against an equal input: what remains is path difference and injection
+alterparam cal_on=0
+alterparam t_diff=0
+alterparam x_diff=0.7
+alterparam r_line=0.35
+alterparam pos_on=1
+reset
+tran 5p 12n
+let signal = v(xdut.cip) - v(xdut.cin)
+meas tran cancel find signal at=11n > /dev/null
+meas tran in_c find v(vip) at=5n > /dev/null
+meas tran in_cn find v(vin) at=5n > /dev/null
+meas tran line_c find v(lp) at=11n > /dev/null
+meas tran line_cn find v(ln) at=11n > /dev/null
+let mismatch = (in_c - in_cn) - (line_c - line_cn)
+set cancel = "$&cancel"
+set mismatch = "$&mismatch"
+destroy all
+
+* droop of a 1.25 x full-scale sample, 10 ns to 17.9 ns; the figure is meant for ff_hot, because at ss_cold the
+* fold of so large a sample is still settling
+alterparam x_diff=1.0
+alterparam pos_on=0
 reset
 tran 10p 18n
-let signal = v(cip) - v(cin)
-meas tran sig_cal find signal at=15n > /dev/null
-set sig_cal = "$&sig_cal"
+let signal = v(xdut.cip) - v(xdut.cin)
+meas tran early find signal at=10n > /dev/null
+meas tran late find signal at=17.9n > /dev/null
+let drift = late - early
+set drift = "$&drift"
+destroy all
 
-* full-scale step, -0.8 V to +0.8 V, 3 ns before the sampling edge
-alterparam cal_on=0
-alterparam res_on=0
-alterparam fs_on=1
-alterparam fx_on=0
-alterparam rp_dc=0.9
-alterparam rn_dc=0.9
-alterparam vip_start=0.5
-alterparam vin_start=1.3
-alterparam vip_dc=1.3
-alterparam vin_dc=0.5
-reset
-tran 10p 6n
-let held = v(xdut.sp_b) - v(xdut.sp_t) - v(xdut.sn_b) + v(xdut.sn_t)
-let target = v(vip) - v(vin)
-meas tran held_edge find held at=5.3n > /dev/null
-meas tran target_edge find target at=5.3n > /dev/null
-let track = held_edge - target_edge
-set track = "$&track"
+* tracking: a 20 mV step at each pair of levels, which together span 0.4 V to 1.4 V on each side;
+* the time constant comes from the 63 % and 95 % points of the plate voltage
+let tau_worst = 0
+foreach level 0.4 0.5 0.6 0.7 0.8 0.85 0.9
+  let start = 2*($level - 0.9)
+  let stop = start - 0.02
+  alterparam x_start = $&start
+  alterparam x_diff = $&stop
+  alterparam t_step = 3n
+  reset
+  tran 1p 4.5n
+  let plate_p = v(bp) - v(xdut.xsampler.sig_top_p)
+  let plate_n = v(bn) - v(xdut.xsampler.sig_top_n)
+  foreach side plate_p plate_n
+    meas tran plate_start find $side at=2.9n > /dev/null
+    meas tran plate_end find $side at=4.4n > /dev/null
+    let level1 = plate_start + 0.632121*(plate_end - plate_start)
+    let level3 = plate_start + 0.950213*(plate_end - plate_start)
+    meas tran cross1 when $side=$&level1 cross=1 > /dev/null
+    meas tran cross3 when $side=$&level3 cross=1 > /dev/null
+    let tau = (cross3 - cross1)/2
+    let tau_worst = max(tau_worst, tau)
+  end
+  set tau_worst = "$&tau_worst"
+  destroy all
+  let tau_worst = $tau_worst
+end
 
 * figures
-let gain_signal = ($sig_pos - $sig_neg) / 0.4
-let gain_residue = -($res_pos - $res_neg) / ($line_pos - $line_neg)
-let gain_threshold = ($thr_pos - $thr_neg) / 0.4
-let gain_mismatch_pct = 100 * (gain_threshold / gain_signal - 1)
-let residue_mismatch_pct = 100 * (gain_residue / gain_signal - 1)
-let fold_crossed = $sig_cross / $sig_pos
-let fold_cal = $sig_cal / (gain_signal * 0.2)
-let injection_mv = 1000 * ($cancel / gain_signal - 0.7 + $line_cancel)
-let cm_shift_mv = 1000 * $cm
-let track_tau_ps = 1e12 * $track_tau
-let track_error_mv = 1000 * $track
-* the drift window is 9.9 ns; scaled to a 13 ns hold and referred to the input
-let droop_mv = 1000 * $drift * 13 / 9.9 / gain_signal
-print gain_signal gain_residue gain_threshold gain_mismatch_pct residue_mismatch_pct
-print fold_crossed fold_cal injection_mv cm_shift_mv
-print track_tau_ps track_error_mv droop_mv
+let gain_signal = ($sig_a - $sig_b)/($in_a - $in_b)
+let gain_threshold = ($thr_a - $thr_b)/($tl_a - $tl_b)
+let gain_residue = -(($res_a - $sig_a) - ($res_b - $sig_b))/($line_a - $line_b)
+let threshold_vs_signal_pct = 100*(gain_threshold/gain_signal - 1)
+let residue_vs_signal_pct = 100*(gain_residue/gain_signal - 1)
+let fold_crossed = $sig_cross/$sig_a
+let fold_cal = $sig_cal/(gain_signal*$tl_cal)
+let injection_mv = 1000*($cancel/gain_signal - $mismatch)
+let droop_mv = 1000*$drift*15/7.9/gain_signal
+let track_tau_ps = 1e12*tau_worst
+let switch_energy_fj = 1e15*$charge*$supply
+print gain_signal gain_residue gain_threshold threshold_vs_signal_pct residue_vs_signal_pct
+print fold_crossed fold_cal injection_mv droop_mv track_tau_ps switch_energy_fj
 .endc
 .end
