@@ -134,9 +134,11 @@ xf50 c7n c8n vss vss vdd vdd f50 sky130_fd_sc_hd__or2_1
 
 * folds of stages 3 to 5
 * fs345 needs no calibration gate, since in calibration it is already high from hold on.
-xfs345 cal hold c0p vss vss vdd vdd fs345 sky130_fd_sc_hd__a21o_1
-xfx345 c0n ncal vss vss vdd vdd fx345 sky130_fd_sc_hd__and2_1
-xtf345 fs345 fx345 vss vss vdd vdd tf345 sky130_fd_sc_hd__or2_1
+* Each drives twelve fold gates of six slices; x4 so that the folds close within 0.3 ns of B1,
+* well before stage 2 can decide and fire stage 3.
+xfs345 cal hold c0p vss vss vdd vdd fs345 sky130_fd_sc_hd__a21o_4
+xfx345 c0n ncal vss vss vdd vdd fx345 sky130_fd_sc_hd__and2_4
+xtf345 cal hold c0p c0n vss vss vdd vdd tf345 sky130_fd_sc_hd__a211o_4
 
 * vcm switches of stages 3 to 5, which fall once a residue applies and follow hold in calibration
 xvcm3hi c0p ncal c0n ncal holdb vss vss vdd vdd vcm3hi sky130_fd_sc_hd__a221oi_1
