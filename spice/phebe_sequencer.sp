@@ -68,28 +68,30 @@ xthr_trkb top_clean vss vss vdd vdd thr_trkb sky130_fd_sc_hd__inv_8
 * The P gates switch one level after the N gates and carry twice their load, so they are the later ones.
 xholdb busy thr_trkb sig_trkb cal_trkb vss vss vdd vdd holdb sky130_fd_sc_hd__nand4_2
 xhold holdb vss vss vdd vdd hold sky130_fd_sc_hd__inv_8
-xfs12 holdb vss vss vdd vdd fs12 sky130_fd_sc_hd__inv_1
+* fs12 drives the twelve fold gates of stages 1 and 2
+xfs12 holdb vss vss vdd vdd fs12 sky130_fd_sc_hd__inv_4
 
-* stage 1 firing, once the bottom plates have settled at vcm
-xfire hold vss vss vdd vdd ck0 sky130_fd_sc_hd__clkdlybuf4s25_1
+* stage 1 firing, once its fold has closed and the bottom plates have settled at vcm
+xfire fs12 vss vss vdd vdd fire0 sky130_fd_sc_hd__clkdlybuf4s25_1
+xck0 fire0 vss vss vdd vdd ck0 sky130_fd_sc_hd__buf_4
 
 * stage 2 residues
 xvcm2 hold cal vss vss vdd vdd vcm2 sky130_fd_sc_hd__and2_1
-xr2 hold ncal vss vss vdd vdd r2 sky130_fd_sc_hd__and2_1
-xr2b hold ncal vss vss vdd vdd r2b sky130_fd_sc_hd__nand2_1
+xr2 hold ncal vss vss vdd vdd r2 sky130_fd_sc_hd__and2_4
+xr2b hold ncal vss vss vdd vdd r2b sky130_fd_sc_hd__nand2_4
 
 * comparator clocks
 * Each takes the comparator outputs straight, so a stage fires two gate levels after the one before it.
 * In calibration all nine fire together from stage 1's firing; a decision that follows cannot cut it short.
 xcal_fire cal ck0 vss vss vdd vdd cal_fire sky130_fd_sc_hd__and2_1
-xck1 c0n cal_fire vss vss vdd vdd ck1 sky130_fd_sc_hd__or2_1
-xck2 c0p cal_fire vss vss vdd vdd ck2 sky130_fd_sc_hd__or2_1
-xck3 c2n c1p cal_fire enable3 vss vss vdd vdd ck3 sky130_fd_sc_hd__o31a_2
-xck4 c2p c1n cal_fire enable3 vss vss vdd vdd ck4 sky130_fd_sc_hd__o31a_2
-xck5 c3n c4n cal_fire enable4 vss vss vdd vdd ck5 sky130_fd_sc_hd__o31a_2
-xck6 c3p c4p cal_fire enable4 vss vss vdd vdd ck6 sky130_fd_sc_hd__o31a_2
-xck7 c5n c6n cal_fire enable5 vss vss vdd vdd ck7 sky130_fd_sc_hd__o31a_2
-xck8 c5p c6p cal_fire enable5 vss vss vdd vdd ck8 sky130_fd_sc_hd__o31a_2
+xck1 c0n cal_fire vss vss vdd vdd ck1 sky130_fd_sc_hd__or2_4
+xck2 c0p cal_fire vss vss vdd vdd ck2 sky130_fd_sc_hd__or2_4
+xck3 c2n c1p cal_fire enable3 vss vss vdd vdd ck3 sky130_fd_sc_hd__o31a_4
+xck4 c2p c1n cal_fire enable3 vss vss vdd vdd ck4 sky130_fd_sc_hd__o31a_4
+xck5 c3n c4n cal_fire enable4 vss vss vdd vdd ck5 sky130_fd_sc_hd__o31a_4
+xck6 c3p c4p cal_fire enable4 vss vss vdd vdd ck6 sky130_fd_sc_hd__o31a_4
+xck7 c5n c6n cal_fire enable5 vss vss vdd vdd ck7 sky130_fd_sc_hd__o31a_4
+xck8 c5p c6p cal_fire enable5 vss vss vdd vdd ck8 sky130_fd_sc_hd__o31a_4
 
 * residue settling before stages 3 to 5 fire
 * Each wait starts once a select of the stage has switched, and runs beside the previous stage's decision.
@@ -150,11 +152,11 @@ xvcm5hi f30 ncal f31 ncal holdb vss vss vdd vdd vcm5hi sky130_fd_sc_hd__a221oi_1
 
 * residue selects, each enabled once the vcm nets of its plates have fallen
 * An enable can pulse while the vcm nets rise after hold, but no select follows it, since the comparators are still reset.
-xconnect3 vcm3hi holdb vss vss vdd vdd connect3 sky130_fd_sc_hd__nor2_1
-xconnect4hi vcm4hi holdb vss vss vdd vdd connect4hi sky130_fd_sc_hd__nor2_1
-xconnect4lo vcm4hi vcm4lo holdb vss vss vdd vdd connect4lo sky130_fd_sc_hd__nor3_1
-xconnect5hi vcm5hi holdb vss vss vdd vdd connect5hi sky130_fd_sc_hd__nor2_1
-xconnect5lo vcm5hi vcm5lo holdb vss vss vdd vdd connect5lo sky130_fd_sc_hd__nor3_1
+xconnect3 vcm3hi holdb vss vss vdd vdd connect3 sky130_fd_sc_hd__nor2_2
+xconnect4hi vcm4hi holdb vss vss vdd vdd connect4hi sky130_fd_sc_hd__nor2_2
+xconnect4lo vcm4hi vcm4lo holdb vss vss vdd vdd connect4lo sky130_fd_sc_hd__nor3_2
+xconnect5hi vcm5hi holdb vss vss vdd vdd connect5hi sky130_fd_sc_hd__nor2_2
+xconnect5lo vcm5hi vcm5lo holdb vss vss vdd vdd connect5lo sky130_fd_sc_hd__nor3_2
 
 * f2 with the sign of B1, ready a stage ahead of the selects that use it
 * B1 comes straight from stage 1, since the enables already block every select in calibration.
@@ -163,20 +165,20 @@ xpositive1 f21 c0p vss vss vdd vdd positive1 sky130_fd_sc_hd__and2_1
 xnegative0 f20 c0n vss vss vdd vdd negative0 sky130_fd_sc_hd__and2_1
 xnegative1 f21 c0n vss vss vdd vdd negative1 sky130_fd_sc_hd__and2_1
 
-xp30b connect3 c0p vss vss vdd vdd p30b sky130_fd_sc_hd__nand2_1
-xn30b connect3 c0n vss vss vdd vdd n30b sky130_fd_sc_hd__nand2_1
-xp40b connect4hi positive0 vss vss vdd vdd p40b sky130_fd_sc_hd__nand2_1
-xn40b connect4hi negative0 vss vss vdd vdd n40b sky130_fd_sc_hd__nand2_1
-xp41b connect4lo positive1 vss vss vdd vdd p41b sky130_fd_sc_hd__nand2_1
-xn41b connect4lo negative1 vss vss vdd vdd n41b sky130_fd_sc_hd__nand2_1
-xp50b connect5hi positive0 f30 vss vss vdd vdd p50b sky130_fd_sc_hd__nand3_1
-xp51b connect5lo positive0 f31 vss vss vdd vdd p51b sky130_fd_sc_hd__nand3_1
-xp52b connect5lo positive1 f30 vss vss vdd vdd p52b sky130_fd_sc_hd__nand3_1
-xp53b connect5lo positive1 f31 vss vss vdd vdd p53b sky130_fd_sc_hd__nand3_1
-xn50b connect5hi negative0 f30 vss vss vdd vdd n50b sky130_fd_sc_hd__nand3_1
-xn51b connect5lo negative0 f31 vss vss vdd vdd n51b sky130_fd_sc_hd__nand3_1
-xn52b connect5lo negative1 f30 vss vss vdd vdd n52b sky130_fd_sc_hd__nand3_1
-xn53b connect5lo negative1 f31 vss vss vdd vdd n53b sky130_fd_sc_hd__nand3_1
+xp30b connect3 c0p vss vss vdd vdd p30b sky130_fd_sc_hd__nand2_2
+xn30b connect3 c0n vss vss vdd vdd n30b sky130_fd_sc_hd__nand2_2
+xp40b connect4hi positive0 vss vss vdd vdd p40b sky130_fd_sc_hd__nand2_2
+xn40b connect4hi negative0 vss vss vdd vdd n40b sky130_fd_sc_hd__nand2_2
+xp41b connect4lo positive1 vss vss vdd vdd p41b sky130_fd_sc_hd__nand2_2
+xn41b connect4lo negative1 vss vss vdd vdd n41b sky130_fd_sc_hd__nand2_2
+xp50b connect5hi positive0 f30 vss vss vdd vdd p50b sky130_fd_sc_hd__nand3_2
+xp51b connect5lo positive0 f31 vss vss vdd vdd p51b sky130_fd_sc_hd__nand3_2
+xp52b connect5lo positive1 f30 vss vss vdd vdd p52b sky130_fd_sc_hd__nand3_2
+xp53b connect5lo positive1 f31 vss vss vdd vdd p53b sky130_fd_sc_hd__nand3_2
+xn50b connect5hi negative0 f30 vss vss vdd vdd n50b sky130_fd_sc_hd__nand3_2
+xn51b connect5lo negative0 f31 vss vss vdd vdd n51b sky130_fd_sc_hd__nand3_2
+xn52b connect5lo negative1 f30 vss vss vdd vdd n52b sky130_fd_sc_hd__nand3_2
+xn53b connect5lo negative1 f31 vss vss vdd vdd n53b sky130_fd_sc_hd__nand3_2
 
 xp30 p30b vss vss vdd vdd p30 sky130_fd_sc_hd__inv_2
 xn30 n30b vss vss vdd vdd n30 sky130_fd_sc_hd__inv_2
