@@ -30,19 +30,20 @@ C {devices/ipin.sym} -600 280 0 0 {name=p23 lab=straight}
 C {devices/ipin.sym} -600 320 0 0 {name=p24 lab=crossed}
 C {devices/ipin.sym} -600 360 0 0 {name=p25 lab=thr_fold}
 T {Signal pair} -40 -190 0 0 0.3 0.3 {}
+T {The input PMOS stay low-Vt. At ss_cold a standard-Vt PMOS of L = 0.15 um passes 3 uS per um at 1.0 V against 70 uS for low-Vt at L = 0.35 um, so it would need several times the gate area.} -40 -290 0 0 0.2 0.2 {}
 T {Every NMOS that passes vcm sits in an isolated p-well tied to vcm. With its body at vss such a switch is nearly off at ss_cold (37 kohm um). A top plate far below vcm forward-biases its p-well a little, which sets the droop at ff_hot.} -40 -130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -40 0 0 {name=MINP L=0.15 W=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -40 0 0 {name=MINP L=0.15 W=24 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -70 0 1 {name=l1 lab=bp}
 C {devices/lab_pin.sym} 20 -10 0 1 {name=l2 lab=vip}
 C {devices/lab_pin.sym} -20 -40 0 0 {name=l3 lab=sig_trk}
 C {devices/lab_pin.sym} 20 -40 0 1 {name=l4 lab=vss}
-T {low half, N:P keeps both sides alike about vcm} -40 5 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 280 -40 0 0 {name=MIPP L=0.35 W=76 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {low half and vcm, less gate than P for it} -40 5 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 280 -40 0 0 {name=MIPP L=0.35 W=54 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 300 -70 0 1 {name=l5 lab=vip}
 C {devices/lab_pin.sym} 300 -10 0 1 {name=l6 lab=bp}
 C {devices/lab_pin.sym} 260 -40 0 0 {name=l7 lab=sig_trkb}
 C {devices/lab_pin.sym} 300 -40 0 1 {name=l8 lab=vdd}
-T {high half, 150 ps at ss_cold with the short} 240 5 0 0 0.16 0.16 {}
+T {high half, 147 ps at ss_cold at 1.0 V} 240 5 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 560 -40 0 0 {name=MCNP L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 580 -70 0 1 {name=l9 lab=tp}
 C {devices/lab_pin.sym} 580 -10 0 1 {name=l10 lab=bp}
@@ -71,18 +72,18 @@ C {devices/lab_pin.sym} 20 210 0 1 {name=l24 lab=vcm}
 C {devices/lab_pin.sym} -20 180 0 0 {name=l25 lab=top}
 C {devices/lab_pin.sym} 20 180 0 1 {name=l26 lab=vcm}
 T {common mode only} -40 225 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 280 180 0 0 {name=MINN L=0.15 W=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 280 180 0 0 {name=MINN L=0.15 W=24 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 300 150 0 1 {name=l27 lab=bn}
 C {devices/lab_pin.sym} 300 210 0 1 {name=l28 lab=vin}
 C {devices/lab_pin.sym} 260 180 0 0 {name=l29 lab=sig_trk}
 C {devices/lab_pin.sym} 300 180 0 1 {name=l30 lab=vss}
-T {low half, N:P keeps both sides alike about vcm} 240 225 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 180 0 0 {name=MIPN L=0.35 W=76 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {low half and vcm, less gate than P for it} 240 225 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 180 0 0 {name=MIPN L=0.35 W=54 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 580 150 0 1 {name=l31 lab=vin}
 C {devices/lab_pin.sym} 580 210 0 1 {name=l32 lab=bn}
 C {devices/lab_pin.sym} 540 180 0 0 {name=l33 lab=sig_trkb}
 C {devices/lab_pin.sym} 580 180 0 1 {name=l34 lab=vdd}
-T {high half, 150 ps at ss_cold with the short} 520 225 0 0 0.16 0.16 {}
+T {high half, 147 ps at ss_cold at 1.0 V} 520 225 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 180 0 0 {name=MCNN L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 860 150 0 1 {name=l35 lab=tn}
 C {devices/lab_pin.sym} 860 210 0 1 {name=l36 lab=bn}

@@ -65,7 +65,8 @@ set num_threads=1
 save bp bn lp ln pos vdd
 
 * largest step of the 0.8 Vpp range, then the smallest, then the largest of the 1.6 Vpp range;
-* each error is read 1 ns after the selection crosses half supply
+* each error is read 1 ns after the selection crosses half supply, and the settling time runs from
+* that crossing to the last time either plate is more than 0.5 mV off its line
 foreach step 0.175 0.025 0.35
   alterparam line_step = $step
   reset
@@ -79,6 +80,10 @@ foreach step 0.175 0.025 0.35
   meas tran settled find error at=$&t_check > /dev/null
   let settled_mv = 1000*settled
   set error_$step = "$&settled_mv"
+  let off_line = max(abs(v(bp) - v(lp)), abs(v(bn) - v(ln)))
+  let t_last = vecmax(time*(off_line gt 0.5m))
+  let settle_ps = 1e12*(t_last - t_on)
+  set settle_$step = "$&settle_ps"
   destroy all
 end
 
@@ -97,6 +102,10 @@ let settle_error_mv = $error_0.175
 let settle_small_mv = $error_0.025
 let settle_wide_mv = $error_0.35
 let swap_ratio = $swapped/(-0.35)
+let settle_ps = $settle_0.175
+let settle_small_ps = $settle_0.025
+let settle_wide_ps = $settle_0.35
 print settle_error_mv settle_small_mv settle_wide_mv swap_ratio
+print settle_ps settle_small_ps settle_wide_ps
 .endc
 .end
