@@ -39,6 +39,20 @@ The bench benches/blocks/tracking.sp holds one phebe_sampler tracking, with four
 | tracking, ss_cold | new, P 54 / N 24 | 147.1 | 1.0 V | 29.1 s |
 | tracking, tt | new, P 54 / N 24 | 96.6 | 1.0 V | 27.1 s |
 
+## Side effects in the sampler bench
+
+benches/blocks/sampler.sp at tt, old and new schematic, 68 s and 67 s of CPU.
+
+| Figure | Old, P 76 / N 12 | New, P 54 / N 24 |
+|---|---|---|
+| gain_signal | 0.58596 | 0.58452 |
+| threshold_vs_signal_pct | 0.064 | 0.311 |
+| residue_vs_signal_pct | -0.013 | 0.232 |
+| injection_mv | 0.94 | -0.42 |
+| switch_energy_fj | 1048 | 987 |
+
+Injection is now inside its 0.5 mV line, but the signal gain moved 0.25 % against the threshold and residue paths. At the largest threshold of the 1.6 Vpp range that is about 0.6 mV, over the 0.5 mV line for path gain difference. The threshold input switches MTNP and MTPP are sized for the signal pair's gain and have not yet been retuned to the new input ratio.
+
 ## Residue selects
 
 benches/blocks/residue.sp now also prints the settling time from the select edge crossing half supply to the last moment either bottom plate is more than 0.5 mV off its line node.
