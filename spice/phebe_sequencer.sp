@@ -57,8 +57,8 @@ xcal_on topb ncal vss vss vdd vdd cal_on sky130_fd_sc_hd__nor2_2
 xcal_off cal_on vss vss vdd vdd cal_off sky130_fd_sc_hd__inv_2
 
 * input switch drivers, the P gates with twice the load and twice the drive
-xsig_trk sig_off vss vss vdd vdd sig_trk sky130_fd_sc_hd__inv_4
-xsig_trkb sig_on vss vss vdd vdd sig_trkb sky130_fd_sc_hd__inv_8
+xsig_trk sig_off vss vss vdd vdd sig_trk sky130_fd_sc_hd__inv_8
+xsig_trkb sig_on vss vss vdd vdd sig_trkb sky130_fd_sc_hd__inv_16
 xcal_trk cal_off vss vss vdd vdd cal_trk sky130_fd_sc_hd__inv_4
 xcal_trkb cal_on vss vss vdd vdd cal_trkb sky130_fd_sc_hd__inv_8
 xthr_trk topb vss vss vdd vdd thr_trk sky130_fd_sc_hd__inv_4
@@ -95,6 +95,8 @@ xck8 c5p c6p cal_fire enable5 vss vss vdd vdd ck8 sky130_fd_sc_hd__o31a_4
 
 * residue settling before stages 3 to 5 fire
 * Each wait starts once a select of the stage has switched, and runs beside the previous stage's decision.
+* A bottom plate needs about 0.9 ns after its select to come within 0.5 mV of its line, so the wait is a
+* clkdlybuf4s25 and the select path is built from x2 and x4 cells.
 * In calibration the enables are held high, since every comparator fires from stage 1's firing.
 xapplied3 p30b n30b vss vss vdd vdd applied3 sky130_fd_sc_hd__nand2_1
 xapplied4 p40b n40b p41b n41b vss vss vdd vdd applied4 sky130_fd_sc_hd__nand4_1
@@ -103,9 +105,9 @@ xapplied5n n50b n51b n52b n53b vss vss vdd vdd applied5n sky130_fd_sc_hd__nand4_
 xsettle3 applied3 cal vss vss vdd vdd settle3 sky130_fd_sc_hd__or2_1
 xsettle4 applied4 cal vss vss vdd vdd settle4 sky130_fd_sc_hd__or2_1
 xsettle5 applied5p applied5n cal vss vss vdd vdd settle5 sky130_fd_sc_hd__or3_1
-xenable3 settle3 vss vss vdd vdd enable3 sky130_fd_sc_hd__clkdlybuf4s15_1
-xenable4 settle4 vss vss vdd vdd enable4 sky130_fd_sc_hd__clkdlybuf4s15_1
-xenable5 settle5 vss vss vdd vdd enable5 sky130_fd_sc_hd__clkdlybuf4s15_1
+xenable3 settle3 vss vss vdd vdd enable3 sky130_fd_sc_hd__clkdlybuf4s25_1
+xenable4 settle4 vss vss vdd vdd enable4 sky130_fd_sc_hd__clkdlybuf4s25_1
+xenable5 settle5 vss vss vdd vdd enable5 sky130_fd_sc_hd__clkdlybuf4s25_1
 
 * comparator states
 xidle0 c0p c0n vss vss vdd vdd idle0 sky130_fd_sc_hd__nor2_1
@@ -127,10 +129,10 @@ xnext_four idle4 idle5 idle6 idle7 vss vss vdd vdd next_four sky130_fd_sc_hd__no
 xall_decided idle8 first_four next_four vss vss vdd vdd all_decided sky130_fd_sc_hd__and3b_1
 
 * folded bits in dual rail
-xf20 c2n c1p vss vss vdd vdd f20 sky130_fd_sc_hd__or2_1
-xf21 c2p c1n vss vss vdd vdd f21 sky130_fd_sc_hd__or2_1
-xf30 c3n c4n vss vss vdd vdd f30 sky130_fd_sc_hd__or2_1
-xf31 c3p c4p vss vss vdd vdd f31 sky130_fd_sc_hd__or2_1
+xf20 c2n c1p vss vss vdd vdd f20 sky130_fd_sc_hd__or2_2
+xf21 c2p c1n vss vss vdd vdd f21 sky130_fd_sc_hd__or2_2
+xf30 c3n c4n vss vss vdd vdd f30 sky130_fd_sc_hd__or2_2
+xf31 c3p c4p vss vss vdd vdd f31 sky130_fd_sc_hd__or2_2
 xf40 c5n c6n vss vss vdd vdd f40 sky130_fd_sc_hd__or2_1
 xf50 c7n c8n vss vss vdd vdd f50 sky130_fd_sc_hd__or2_1
 
@@ -143,20 +145,20 @@ xfx345 c0n ncal vss vss vdd vdd fx345 sky130_fd_sc_hd__and2_4
 xtf345 cal hold c0p c0n vss vss vdd vdd tf345 sky130_fd_sc_hd__a211o_4
 
 * vcm switches of stages 3 to 5, which fall once a residue applies and follow hold in calibration
-xvcm3hi c0p ncal c0n ncal holdb vss vss vdd vdd vcm3hi sky130_fd_sc_hd__a221oi_1
-xvcm4lo f21 ncal holdb vss vss vdd vdd vcm4lo sky130_fd_sc_hd__a21oi_1
-xvcm4hi f20 ncal f21 ncal holdb vss vss vdd vdd vcm4hi sky130_fd_sc_hd__a221oi_1
-xresidue5lo f21 f30 f31 vss vss vdd vdd residue5lo sky130_fd_sc_hd__a21o_1
-xvcm5lo residue5lo ncal holdb vss vss vdd vdd vcm5lo sky130_fd_sc_hd__a21oi_1
-xvcm5hi f30 ncal f31 ncal holdb vss vss vdd vdd vcm5hi sky130_fd_sc_hd__a221oi_1
+xvcm3hi c0p ncal c0n ncal holdb vss vss vdd vdd vcm3hi sky130_fd_sc_hd__a221oi_2
+xvcm4lo f21 ncal holdb vss vss vdd vdd vcm4lo sky130_fd_sc_hd__a21oi_2
+xvcm4hi f20 ncal f21 ncal holdb vss vss vdd vdd vcm4hi sky130_fd_sc_hd__a221oi_2
+xresidue5lo f21 f30 f31 vss vss vdd vdd residue5lo sky130_fd_sc_hd__a21o_2
+xvcm5lo residue5lo ncal holdb vss vss vdd vdd vcm5lo sky130_fd_sc_hd__a21oi_2
+xvcm5hi f30 ncal f31 ncal holdb vss vss vdd vdd vcm5hi sky130_fd_sc_hd__a221oi_2
 
 * residue selects, each enabled once the vcm nets of its plates have fallen
 * An enable can pulse while the vcm nets rise after hold, but no select follows it, since the comparators are still reset.
-xconnect3 vcm3hi holdb vss vss vdd vdd connect3 sky130_fd_sc_hd__nor2_2
-xconnect4hi vcm4hi holdb vss vss vdd vdd connect4hi sky130_fd_sc_hd__nor2_2
-xconnect4lo vcm4hi vcm4lo holdb vss vss vdd vdd connect4lo sky130_fd_sc_hd__nor3_2
-xconnect5hi vcm5hi holdb vss vss vdd vdd connect5hi sky130_fd_sc_hd__nor2_2
-xconnect5lo vcm5hi vcm5lo holdb vss vss vdd vdd connect5lo sky130_fd_sc_hd__nor3_2
+xconnect3 vcm3hi holdb vss vss vdd vdd connect3 sky130_fd_sc_hd__nor2_4
+xconnect4hi vcm4hi holdb vss vss vdd vdd connect4hi sky130_fd_sc_hd__nor2_4
+xconnect4lo vcm4hi vcm4lo holdb vss vss vdd vdd connect4lo sky130_fd_sc_hd__nor3_4
+xconnect5hi vcm5hi holdb vss vss vdd vdd connect5hi sky130_fd_sc_hd__nor2_4
+xconnect5lo vcm5hi vcm5lo holdb vss vss vdd vdd connect5lo sky130_fd_sc_hd__nor3_4
 
 * f2 with the sign of B1, ready a stage ahead of the selects that use it
 * B1 comes straight from stage 1, since the enables already block every select in calibration.
@@ -165,20 +167,20 @@ xpositive1 f21 c0p vss vss vdd vdd positive1 sky130_fd_sc_hd__and2_1
 xnegative0 f20 c0n vss vss vdd vdd negative0 sky130_fd_sc_hd__and2_1
 xnegative1 f21 c0n vss vss vdd vdd negative1 sky130_fd_sc_hd__and2_1
 
-xp30b connect3 c0p vss vss vdd vdd p30b sky130_fd_sc_hd__nand2_2
-xn30b connect3 c0n vss vss vdd vdd n30b sky130_fd_sc_hd__nand2_2
-xp40b connect4hi positive0 vss vss vdd vdd p40b sky130_fd_sc_hd__nand2_2
-xn40b connect4hi negative0 vss vss vdd vdd n40b sky130_fd_sc_hd__nand2_2
-xp41b connect4lo positive1 vss vss vdd vdd p41b sky130_fd_sc_hd__nand2_2
-xn41b connect4lo negative1 vss vss vdd vdd n41b sky130_fd_sc_hd__nand2_2
-xp50b connect5hi positive0 f30 vss vss vdd vdd p50b sky130_fd_sc_hd__nand3_2
-xp51b connect5lo positive0 f31 vss vss vdd vdd p51b sky130_fd_sc_hd__nand3_2
-xp52b connect5lo positive1 f30 vss vss vdd vdd p52b sky130_fd_sc_hd__nand3_2
-xp53b connect5lo positive1 f31 vss vss vdd vdd p53b sky130_fd_sc_hd__nand3_2
-xn50b connect5hi negative0 f30 vss vss vdd vdd n50b sky130_fd_sc_hd__nand3_2
-xn51b connect5lo negative0 f31 vss vss vdd vdd n51b sky130_fd_sc_hd__nand3_2
-xn52b connect5lo negative1 f30 vss vss vdd vdd n52b sky130_fd_sc_hd__nand3_2
-xn53b connect5lo negative1 f31 vss vss vdd vdd n53b sky130_fd_sc_hd__nand3_2
+xp30b connect3 c0p vss vss vdd vdd p30b sky130_fd_sc_hd__nand2_4
+xn30b connect3 c0n vss vss vdd vdd n30b sky130_fd_sc_hd__nand2_4
+xp40b connect4hi positive0 vss vss vdd vdd p40b sky130_fd_sc_hd__nand2_4
+xn40b connect4hi negative0 vss vss vdd vdd n40b sky130_fd_sc_hd__nand2_4
+xp41b connect4lo positive1 vss vss vdd vdd p41b sky130_fd_sc_hd__nand2_4
+xn41b connect4lo negative1 vss vss vdd vdd n41b sky130_fd_sc_hd__nand2_4
+xp50b connect5hi positive0 f30 vss vss vdd vdd p50b sky130_fd_sc_hd__nand3_4
+xp51b connect5lo positive0 f31 vss vss vdd vdd p51b sky130_fd_sc_hd__nand3_4
+xp52b connect5lo positive1 f30 vss vss vdd vdd p52b sky130_fd_sc_hd__nand3_4
+xp53b connect5lo positive1 f31 vss vss vdd vdd p53b sky130_fd_sc_hd__nand3_4
+xn50b connect5hi negative0 f30 vss vss vdd vdd n50b sky130_fd_sc_hd__nand3_4
+xn51b connect5lo negative0 f31 vss vss vdd vdd n51b sky130_fd_sc_hd__nand3_4
+xn52b connect5lo negative1 f30 vss vss vdd vdd n52b sky130_fd_sc_hd__nand3_4
+xn53b connect5lo negative1 f31 vss vss vdd vdd n53b sky130_fd_sc_hd__nand3_4
 
 xp30 p30b vss vss vdd vdd p30 sky130_fd_sc_hd__inv_2
 xn30 n30b vss vss vdd vdd n30 sky130_fd_sc_hd__inv_2
