@@ -7,7 +7,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all setup netlists sim check test signoff review review-r1 review-r2r3 review-r4 review-r7 review-r9 review-offset
+.PHONY: all setup netlists sim check test signoff review review-r1 review-r2r3 review-r4 review-r7 review-r9 review-offset review-power
 all: netlists
 
 netlists: $(NETLISTS)
@@ -37,7 +37,7 @@ signoff: netlists
 check: netlists test signoff
 
 # design review runs, each records its result under review/
-review: review-r1 review-r2r3 review-r4 review-r7 review-r9 review-offset
+review: review-r1 review-r2r3 review-r4 review-r7 review-r9 review-offset review-power
 
 # Each run writes what it printed, its exit status and its CPU time (ngspice runs as a child of signoff).
 RECORD = record() { out=$$1; shift; { echo "\# make $$(basename $$out .txt): $$*"; \
@@ -70,3 +70,9 @@ review-offset: netlists
 	@$(RECORD) review/offset_run.txt signoff sim review/review.toml cal --corner tt --samples 30 -j 2 --out build/review-offset
 	@{ cat review/offset_run.txt; $(PYTHON) -m phebe.offsets build/review-offset/spec/cal; } > review/offset.txt; rm review/offset_run.txt
 	@cat review/offset.txt
+
+# power of each block at tt, 1.6 Vpp, from copies of phebe_adc and phebe_sequencer with one supply a block
+review-power: netlists
+	$(PYTHON) review/split_supplies.py . build/power
+	@$(RECORD) review/power.txt signoff sim review/review.toml power --corner tt --at fs_vpp=1.6 --out build/review-power
+	@cat review/power.txt

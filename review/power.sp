@@ -48,32 +48,29 @@ cd0 dout0 0 10f
 .option klu
 .save i(vvdd) i(vvref) i(vladder) i(vslices) i(vresidue) i(vsampling) i(vselects) i(vfiring) i(vlogic) i(vtimeout)
 .tran 0.1n {tstop}
-.control
-run
+
 * the first two conversions start from unknown latches, so the average runs over conversions 2 to 9
-let t0 = tfirst + 2*period - 1n
-let t1 = t0 + 8*period
-meas tran q_total integ i(vvdd) from=$&t0 to=$&t1
-meas tran q_ref integ i(vvref) from=$&t0 to=$&t1
-meas tran q_ladder integ i(vladder) from=$&t0 to=$&t1
-meas tran q_slices integ i(vslices) from=$&t0 to=$&t1
-meas tran q_residue integ i(vresidue) from=$&t0 to=$&t1
-meas tran q_sampling integ i(vsampling) from=$&t0 to=$&t1
-meas tran q_selects integ i(vselects) from=$&t0 to=$&t1
-meas tran q_firing integ i(vfiring) from=$&t0 to=$&t1
-meas tran q_logic integ i(vlogic) from=$&t0 to=$&t1
-meas tran q_timeout integ i(vtimeout) from=$&t0 to=$&t1
-let scale = -1e6*vdd/(8*period)
-let vref_uw = -1e6*vref*q_ref/(8*period)
-let ladder_vdd_uw = scale*q_ladder
-let comparators_uw = scale*q_slices
-let residue_cells_uw = scale*q_residue
-let sampling_drive_uw = scale*q_sampling
-let select_drive_uw = scale*q_selects
-let firing_uw = scale*q_firing
-let logic_uw = scale*q_logic
-let timeout_uw = scale*q_timeout
-let total_uw = scale*q_total + vref_uw
-print vref_uw ladder_vdd_uw comparators_uw residue_cells_uw sampling_drive_uw select_drive_uw firing_uw logic_uw timeout_uw total_uw
-.endc
+.param t0 = {tfirst + 2*period - 1n}
+.param t1 = {tfirst + 10*period - 1n}
+.param to_uw = {-1e6*vdd/(8*period)}
+.meas tran q_total integ i(vvdd) from={t0} to={t1}
+.meas tran q_ref integ i(vvref) from={t0} to={t1}
+.meas tran q_ladder integ i(vladder) from={t0} to={t1}
+.meas tran q_slices integ i(vslices) from={t0} to={t1}
+.meas tran q_residue integ i(vresidue) from={t0} to={t1}
+.meas tran q_sampling integ i(vsampling) from={t0} to={t1}
+.meas tran q_selects integ i(vselects) from={t0} to={t1}
+.meas tran q_firing integ i(vfiring) from={t0} to={t1}
+.meas tran q_logic integ i(vlogic) from={t0} to={t1}
+.meas tran q_timeout integ i(vtimeout) from={t0} to={t1}
+.meas tran vref_uw param='-1e6*vref*q_ref/(8*period)'
+.meas tran ladder_vdd_uw param='to_uw*q_ladder'
+.meas tran comparators_uw param='to_uw*q_slices'
+.meas tran residue_cells_uw param='to_uw*q_residue'
+.meas tran sampling_drive_uw param='to_uw*q_sampling'
+.meas tran select_drive_uw param='to_uw*q_selects'
+.meas tran firing_uw param='to_uw*q_firing'
+.meas tran logic_uw param='to_uw*q_logic'
+.meas tran timeout_uw param='to_uw*q_timeout'
+.meas tran total_uw param='to_uw*q_total + vref_uw'
 .end
