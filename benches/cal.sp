@@ -1,14 +1,12 @@
 * cal: trip points of stage 3's comparators by bisection, trim steps, and the fold held crossed under cal
-* Each slice's residue line pair is the swept input, fed through a phebe_residue cell from a source built like the
-* ladder's stage copies, with the fold crossed as for B1 = 0; the trip lies where the residue equals threshold plus
-* offset. The threshold is read at the sampling instant. threshold_at_zero = 1 ties tp and tn to vcm instead of the
-* ladder's stage-3 lines, which must give the same offset.
+* Each slice's residue line pair is the swept input, through a phebe_residue cell with the fold crossed as for
+* B1 = 0, so the trip lies where the residue equals threshold plus offset. The untrimmed trip is found twice, at the
+* stage-3 threshold and with the threshold pair at zero, and the two offsets must agree.
 * Until phebe_sequencer is wired in, standard cells stand in for its fold and tracking gates, with the fold input
 * held crossed; in calibration mode they must force the fold straight, which trim 15 of each sign then shows.
 .include spice/phebe_slice.sp
 .include spice/phebe_stage.sp
 
-.param threshold_at_zero = 0
 .param rngv = {fs_vpp > 1.2 ? vdd : 0}
 .param calv = 0 residue_on = 1
 
@@ -21,15 +19,7 @@ vrng rng 0 {rngv}
 xladder vdd 0 vref rng vcm ladder_vtl ladder_vth s2p8 s2n8 s3tp s3tn s3p8 s3n8 s4tp s4tn s4p4 s4n4 s4p8 s4n8
 + s4p12 s4n12 s5tp s5tn s5p2 s5n2 s5p4 s5n4 s5p6 s5n6 s5p8 s5n8 s5p10 s5n10 s5p12 s5n12 s5p14 s5n14 phebe_ladder
 
-* the stage's threshold lines: the ladder's stage-3 pair, or vcm on both (a bench selector, 1 mohm or open)
-.param ladder_ohms = {threshold_at_zero == 1 ? 1e12 : 1e-3}
-.param zero_ohms = {threshold_at_zero == 1 ? 1e-3 : 1e12}
-rtpline s3tp tp {ladder_ohms}
-rtnline s3tn tn {ladder_ohms}
-rtpzero vcm tp {zero_ohms}
-rtnzero vcm tn {zero_ohms}
-
-* bench sources built like the ladder's stage copies: 130 ohm of res_high_po and 0.5 pF
+* trim rails
 .subckt line out level=0.9
 vline src 0 {level}
 xrline src out 0 sky130_fd_pr__res_high_po w=5.73 l=1
@@ -37,18 +27,25 @@ xcline out 0 sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 .ends
 xvtl vtl line level=0.1
 xvth vth line level=0.1625
+
+* threshold line pair built like the ladder's threshold copies, at the stage-3 threshold or at zero
+vtp tpsrc 0 {0.9 + fs_vpp/16}
+vtn tnsrc 0 {0.9 - fs_vpp/16}
+xrtp tpsrc tp 0 sky130_fd_pr__res_high_po w=5.73 l=1 mult=4
+xrtn tnsrc tn 0 sky130_fd_pr__res_high_po w=5.73 l=1 mult=4
+xctpair tp tn sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mf=2 m=2
+
+* residue line pairs built like the ladder's stage copies, 32 ohm a side and one MIM across the pair
 vlop lopsrc 0 0.9
 vlon lonsrc 0 0.9
 vhip hipsrc 0 0.9
 vhin hinsrc 0 0.9
-xrlop lopsrc lop 0 sky130_fd_pr__res_high_po w=5.73 l=1
-xrlon lonsrc lon 0 sky130_fd_pr__res_high_po w=5.73 l=1
-xrhip hipsrc hip 0 sky130_fd_pr__res_high_po w=5.73 l=1
-xrhin hinsrc hin 0 sky130_fd_pr__res_high_po w=5.73 l=1
-xclop lop 0 sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
-xclon lon 0 sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
-xchip hip 0 sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
-xchin hin 0 sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+xrlop lopsrc lop 0 sky130_fd_pr__res_high_po w=5.73 l=1 mult=4
+xrlon lonsrc lon 0 sky130_fd_pr__res_high_po w=5.73 l=1 mult=4
+xrhip hipsrc hip 0 sky130_fd_pr__res_high_po w=5.73 l=1 mult=4
+xrhin hinsrc hin 0 sky130_fd_pr__res_high_po w=5.73 l=1 mult=4
+xclo lop lon sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xchi hip hin sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * input at the common mode
 vip ipsrc 0 0.9
@@ -114,22 +111,36 @@ xlo lop_out lon_out 0 0 vdd vdd lodone sky130_fd_sc_hd__or2_1
 xhi hip_out hin_out 0 0 vdd vdd hidone sky130_fd_sc_hd__or2_1
 
 .option klu
-.save v(half) v(lop_out) v(lon_out) v(hip_out) v(hin_out) v(tp) v(tn) v(top)
+.save v(half) v(lop_out) v(lon_out) v(hip_out) v(hin_out) v(top)
+.save v(xstage.xlo.xsampler.thr_bottom_p) v(xstage.xlo.xsampler.thr_bottom_n)
+.save v(xstage.xhi.xsampler.thr_bottom_p) v(xstage.xhi.xsampler.thr_bottom_n)
 .tran 0.05n 6.5n
 .control
-let trip_lo = vector(3)
-let trip_hi = vector(3)
-let threshold = 0
-let code = 0
-foreach magnitude 0 1 15
-  if $magnitude = 0
+* passes: untrimmed, trim 1, trim 15, all at the stage's threshold, then untrimmed at zero threshold
+let trip_lo = 0*vector(4)
+let trip_hi = 0*vector(4)
+let trip_level = 0*vector(4)
+let magnitudes = 0*vector(4)
+let magnitudes[2] = 15
+let magnitudes[1] = 1
+let threshold_lo = 0
+let threshold_hi = 0
+let clipped = 0
+let pass = 0
+while pass < 4
+  let m = magnitudes[pass]
+  if pass = 3
+    let level = 0.9
+    alter vtp dc = $&level
+    alter vtn dc = $&level
+  end
+  if m = 0
     alter vlots dc = 0
     alter vhits dc = 0
   else
     alter vlots dc = 1.8
     alter vhits dc = 1.8
   end
-  let m = $magnitude
   let b3 = floor(m/8)
   let b2 = floor((m - 8*b3)/4)
   let b1 = floor((m - 8*b3 - 4*b2)/2)
@@ -147,19 +158,23 @@ foreach magnitude 0 1 15
   alter vhim1 dc = $&v1
   alter vhim0 dc = $&v0
 * the untrimmed search spans the offsets of a mismatch run; the trimmed ones sit just above it
-  if code = 0
+  if m = 0
     let lo_low = -0.04
     let lo_high = 0.3
     let hi_low = -0.04
     let hi_high = 0.3
     let rounds = 14
   else
-    let lo_low = trip_lo[0] + threshold + (m - 1)*1.5e-3
-    let lo_high = trip_lo[0] + threshold + m*2.2e-3 + 1e-3
-    let hi_low = trip_hi[0] + threshold + (m - 1)*1.5e-3
-    let hi_high = trip_hi[0] + threshold + m*2.2e-3 + 1e-3
+    let lo_low = trip_lo[0] + threshold_lo + (m - 1)*1.5e-3
+    let lo_high = trip_lo[0] + threshold_lo + m*2.2e-3 + 1e-3
+    let hi_low = trip_hi[0] + threshold_hi + (m - 1)*1.5e-3
+    let hi_high = trip_hi[0] + threshold_hi + m*2.2e-3 + 1e-3
     let rounds = 9
   end
+  let lo_start = lo_low
+  let lo_end = lo_high
+  let hi_start = hi_low
+  let hi_end = hi_high
   let round = 0
   while round < rounds
     let lo_mid = (lo_low + lo_high)/2
@@ -199,20 +214,30 @@ foreach magnitude 0 1 15
     else
       let hi_low = hi_mid
     end
-* threshold at the sampling instant, when top crosses half supply
-    if code = 0
+* each slice's threshold as its own bottom plates hold it at the sampling instant, when top crosses half supply
+    if m = 0
       let sampled = vecmin(time + 1e-6*(v(top) gt v(half)[0]))
       let index = 0
       while time[index] lt sampled
         let index = index + 1
       end
-      let threshold = v(tp)[index] - v(tn)[index]
+      let threshold_lo = v(xstage.xlo.xsampler.thr_bottom_p)[index] - v(xstage.xlo.xsampler.thr_bottom_n)[index]
+      let threshold_hi = v(xstage.xhi.xsampler.thr_bottom_p)[index] - v(xstage.xhi.xsampler.thr_bottom_n)[index]
     end
     let round = round + 1
   end
-  let trip_lo[code] = (lo_low + lo_high)/2 - threshold
-  let trip_hi[code] = (hi_low + hi_high)/2 - threshold
-  let code = code + 1
+* a trip at either end of its window lies outside it
+  let resolution = (lo_end - lo_start)/2^(rounds - 1)
+  if (lo_low - lo_start) lt resolution or (lo_end - lo_high) lt resolution
+    let clipped = clipped + 1
+  end
+  if (hi_low - hi_start) lt resolution or (hi_end - hi_high) lt resolution
+    let clipped = clipped + 1
+  end
+  let trip_lo[pass] = (lo_low + lo_high)/2 - threshold_lo
+  let trip_hi[pass] = (hi_low + hi_high)/2 - threshold_hi
+  let trip_level[pass] = (lo_low + lo_high)/2
+  let pass = pass + 1
 end
 
 * calibration mode with the fold input still crossed: trim 15 of each sign must win over the offset
@@ -248,14 +273,25 @@ let cal_fold_errors = fold_errors
 let offset_lo = 1e3*trip_lo[0]
 let offset_hi = 1e3*trip_hi[0]
 let offset_before_mv = abs(offset_lo) gt abs(offset_hi) ? abs(offset_lo) : abs(offset_hi)
-let step_lo_mv = 1e3*(trip_lo[1] - trip_lo[0])
-let step_hi_mv = 1e3*(trip_hi[1] - trip_hi[0])
-let trim_step_mv = step_lo_mv gt step_hi_mv ? step_lo_mv : step_hi_mv
+let offset_zero_lo = 1e3*trip_lo[3]
+let offset_zero_hi = 1e3*trip_hi[3]
+let offset_zero_threshold_mv = abs(offset_zero_lo) gt abs(offset_zero_hi) ? abs(offset_zero_lo) : abs(offset_zero_hi)
+let apart_lo = abs(offset_lo - offset_zero_lo)
+let apart_hi = abs(offset_hi - offset_zero_hi)
+let threshold_agreement_mv = apart_lo gt apart_hi ? apart_lo : apart_hi
+let trim_step_lo_mv = 1e3*(trip_lo[1] - trip_lo[0])
+let trim_step_hi_mv = 1e3*(trip_hi[1] - trip_hi[0])
 let range_lo = 1e3*(trip_lo[2] - trip_lo[0])
 let range_hi = 1e3*(trip_hi[2] - trip_hi[0])
+let trim_average_lo_mv = range_lo/15
+let trim_average_hi_mv = range_hi/15
+let first_step = trim_step_lo_mv gt trim_step_hi_mv ? trim_step_lo_mv : trim_step_hi_mv
+let average_step = trim_average_lo_mv gt trim_average_hi_mv ? trim_average_lo_mv : trim_average_hi_mv
+let trim_step_mv = first_step gt average_step ? first_step : average_step
 let trim_range_mv = range_lo lt range_hi ? range_lo : range_hi
-let threshold_mv = 1e3*threshold
-print offset_before_mv trim_step_mv trim_range_mv cal_fold_errors
-print offset_lo offset_hi step_lo_mv step_hi_mv threshold_mv
+let search_clipped = clipped
+let threshold_mv = 1e3*(trip_level[0] - trip_lo[0])
+print offset_before_mv offset_zero_threshold_mv threshold_agreement_mv trim_step_mv trim_range_mv cal_fold_errors
+print search_clipped offset_lo offset_hi offset_zero_lo offset_zero_hi trim_step_lo_mv trim_step_hi_mv trim_average_lo_mv trim_average_hi_mv threshold_mv
 .endc
 .end

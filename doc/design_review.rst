@@ -52,8 +52,9 @@ changed, and the run or test that covers it. Runs are make targets whose results
      - Binary-weighted trim capacitors on the reference inputs, far plates stepped by a fixed ladder voltage,
        equal dummies on the signal inputs. The sampling capacitors are made of the same unit as the trim.
      - ``make review-r4``: trim step and range from the cal bench at every corner, nominal devices.
-       ``review/r4.txt``: first step 2.21 / 2.64 / 2.06 mV and 15 steps 27.8 / 29.0 / 25.9 mV at tt / ss_cold /
-       ff_hot (schematic). The first step is over 2 mV at every corner, so the trim is not yet uniform.
+       ``review/r4.txt``: first step 1.87 / 2.00 / 1.83 mV, average of 15 steps 1.68 / 1.70 / 1.71 mV, 15 steps
+       25.3 / 25.5 / 25.6 mV at tt / ss_cold / ff_hot (schematic). The first step is still larger than the
+       average, so the trim is not yet uniform.
    * - R5
      - One decision a reading with 1.5 mV rms noise reads the wrong sign 5.9 % of the time, and the count runs
        away to 15.
@@ -162,7 +163,10 @@ changed, and the run or test that covers it. Runs are make targets whose results
      - serious
      - Residues from decoupled sources like the stage copies, through phebe_residue cells; threshold read at the
        sampling instant; offset at zero threshold compared with the offset at the stage's threshold.
-     - Not yet built: the cal bench still feeds the residues through 1 kohm (pending row project:review:C3).
+     - ``make review-r4``: the cal bench finds the untrimmed trip at the stage-3 threshold and at zero threshold in
+       one run, nominal devices. ``review/r4.txt``: the two offsets differ by 0.62 / 13.1 / 2.03 mV at tt /
+       ss_cold / ff_hot against 0.3 mV, so the finding stands for the design (``doc/notes/cal-threshold-agreement.md``,
+       pending row project:review:C3).
    * - C4
      - The charge-sharing gain was 0.34, so the comparator's offset reached the input three times larger.
      - serious
@@ -198,8 +202,10 @@ changed, and the run or test that covers it. Runs are make targets whose results
      - The first trim step read 2.06 to 2.64 mV over the corners.
      - minor
      - See C11. The cal bench prints each comparator's step.
-     - Not yet in the converter: the first step still reads 2.06 to 2.64 mV (``review/r4.txt``, pending rows
-       project:review:R4 and C11).
+     - The cal bench prints trim_step_lo_mv and trim_step_hi_mv (first step), trim_average_lo_mv and
+       trim_average_hi_mv, the larger of all four as trim_step_mv, and trim_range_mv. ``review/r4.txt``: first
+       step up to 2.00 mV at ss_cold, average 1.68 to 1.71 mV, under the 1.8 mV aim with a unit of one
+       Cs cell in 75 (pending rows project:review:R4 and C11).
    * - C9
      - A time-out of at most 8 ns at tt that tracks the search is under the 13 ns floor at ss_cold.
      - serious
@@ -216,8 +222,10 @@ changed, and the run or test that covers it. Runs are make targets whose results
      - serious
      - The trim unit is one cell of the Cs array and the far-plate step is 62.5 mV of the ladder, so the step is
        Vs/35 = 1.79 mV.
-     - Not yet in the converter: the first step still reads 2.06 to 2.64 mV (``review/r4.txt``, pending rows
-       project:review:R4 and C11).
+     - The cal bench prints trim_step_lo_mv and trim_step_hi_mv (first step), trim_average_lo_mv and
+       trim_average_hi_mv, the larger of all four as trim_step_mv, and trim_range_mv. ``review/r4.txt``: first
+       step up to 2.00 mV at ss_cold, average 1.68 to 1.71 mV, under the 1.8 mV aim with a unit of one
+       Cs cell in 75 (pending rows project:review:R4 and C11).
    * - C12
      - The ladder's 200 uA from 1.3 V is 260 uW, trim rails idle at zero trim save nothing once calibrated, and
        CPU was budgeted for the ramp only.
