@@ -53,13 +53,15 @@ vin insrc 0 0.9
 rip ipsrc vip 50
 rin insrc vin 50
 
-* phases: sampling edge at 2 ns, residue at 3.1 ns, both comparators clocked at 4.6 ns
+* phases: sampling edge at 2 ns, residue at 3.1 ns, both comparators clocked at 5.6 ns
+* The clock waits 2.5 ns for the residue, since at ss_cold the residue switch still leaves the bottom plates about
+* 3 mV short of a 200 mV step 1.5 ns after it is told to close, which would read as offset.
 vtop topsrc 0 pwl(0 {vdd} 2n {vdd} 2.1n 0)
 vtrk trksrc 0 pwl(0 {vdd} 2.15n {vdd} 2.25n 0)
 vhold holdsrc 0 pwl(0 0 2.3n 0 2.4n {vdd})
 vvcmon vcmsrc 0 pwl(0 0 2.3n 0 2.4n {vdd} 3n {vdd} 3.1n {vdd*(1 - residue_on)})
 vres ressrc 0 pwl(0 0 3.1n 0 3.2n {vdd*residue_on})
-vck cksrc 0 pwl(0 0 4.6n 0 4.7n {vdd})
+vck cksrc 0 pwl(0 0 5.6n 0 5.7n {vdd})
 vcal cal 0 {calv}
 vb1 b1 0 0
 xbtop topsrc 0 0 vdd vdd top sky130_fd_sc_hd__buf_4
@@ -114,7 +116,7 @@ xhi hip_out hin_out 0 0 vdd vdd hidone sky130_fd_sc_hd__or2_1
 .save v(half) v(lop_out) v(lon_out) v(hip_out) v(hin_out) v(top)
 .save v(xstage.xlo.xsampler.thr_bottom_p) v(xstage.xlo.xsampler.thr_bottom_n)
 .save v(xstage.xhi.xsampler.thr_bottom_p) v(xstage.xhi.xsampler.thr_bottom_n)
-.tran 0.05n 6.5n
+.tran 0.05n 7.5n
 .control
 * passes: untrimmed, trim 1, trim 15, all at the stage's threshold, then untrimmed at zero threshold
 let trip_lo = 0*vector(4)
@@ -187,7 +189,7 @@ while pass < 4
     alter vlon dc = $&b
     alter vhip dc = $&c
     alter vhin dc = $&d
-    tran 0.05n 6.5n
+    tran 0.05n 7.5n
     let n = length(v(lop_out))
     let lo_above = v(lop_out)[n-1] gt v(half)[0]
     let lo_below = v(lon_out)[n-1] gt v(half)[0]
@@ -214,9 +216,10 @@ while pass < 4
     else
       let hi_low = hi_mid
     end
-* each slice's threshold as its own bottom plates hold it at the sampling instant, when top crosses half supply
+* each slice's threshold as its own bottom plates hold it when top starts to fall. Do not wait for half supply:
+* at ss_cold the tracking switches are already opening then and kick the bottom plates by about 90 mV.
     if m = 0
-      let sampled = vecmin(time + 1e-6*(v(top) gt v(half)[0]))
+      let sampled = vecmin(time + 1e-6*(v(top) gt 1.6*v(half)[0]))
       let index = 0
       while time[index] lt sampled
         let index = index + 1
@@ -257,7 +260,7 @@ let fold_errors = 0
 foreach sign 0 1.8
   alter vlots dc = $sign
   alter vhits dc = $sign
-  tran 0.05n 6.5n
+  tran 0.05n 7.5n
   let n = length(v(lop_out))
   let expected = $sign lt 0.9
   let lo_above = v(lop_out)[n-1] gt v(half)[0]

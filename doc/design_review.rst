@@ -52,8 +52,8 @@ changed, and the run or test that covers it. Runs are make targets whose results
      - Binary-weighted trim capacitors on the reference inputs, far plates stepped by a fixed ladder voltage,
        equal dummies on the signal inputs. The sampling capacitors are made of the same unit as the trim.
      - ``make review-r4``: trim step and range from the cal bench at every corner, nominal devices.
-       ``review/r4.txt``: first step 1.87 / 2.00 / 1.83 mV, average of 15 steps 1.68 / 1.70 / 1.71 mV, 15 steps
-       25.3 / 25.5 / 25.6 mV at tt / ss_cold / ff_hot (schematic). The first step is still larger than the
+       ``review/r4.txt``: first step 1.85 / 2.00 / 1.84 mV, average of 15 steps 1.68 / 1.67 / 1.71 mV, 15 steps
+       25.2 / 25.1 / 25.6 mV at tt / ss_cold / ff_hot (schematic). The first step is still larger than the
        average, so the trim is not yet uniform.
    * - R5
      - One decision a reading with 1.5 mV rms noise reads the wrong sign 5.9 % of the time, and the count runs
@@ -164,7 +164,7 @@ changed, and the run or test that covers it. Runs are make targets whose results
      - Residues from decoupled sources like the stage copies, through phebe_residue cells; threshold read at the
        sampling instant; offset at zero threshold compared with the offset at the stage's threshold.
      - ``make review-r4``: the cal bench finds the untrimmed trip at the stage-3 threshold and at zero threshold in
-       one run, nominal devices. ``review/r4.txt``: the two offsets differ by 0.62 / 13.1 / 2.03 mV at tt /
+       one run, nominal devices. ``review/r4.txt``: the two offsets differ by 1.00 / 8.24 / 2.06 mV at tt /
        ss_cold / ff_hot against 0.3 mV, so the finding stands for the design (``doc/notes/cal-threshold-agreement.md``,
        pending row project:review:C3).
    * - C4
@@ -172,8 +172,11 @@ changed, and the run or test that covers it. Runs are make targets whose results
      - serious
      - Cs of 35 cells of cap_mim_m3_1 1.2 um x 1.2 um, the trim unit one cell of that array, smaller switch
        junctions on the top node.
-     - Not yet in the converter: g is still 0.34, and the 30-sample offset run does not exist yet (pending row
-       project:review:C4).
+     - ``make review-offset``: the cal bench over 30 fixed-seed mismatch samples at tt. ``review/offset.txt``:
+       6.37 mV sigma over 60 comparators, mean 4.84 mV, largest 20.3 mV (schematic, sampler of 75 cells). This run
+       used the bench before its threshold read and clock were moved for ss_cold, which changes the tt offsets by
+       about 0.7 mV.
+       signoff exits 1 on that run because the cal bench prints no offset_after_mv until phebe_calctrl exists.
    * - C5
      - MIM-loaded delay cells slowed 1.8 times from tt to ss_cold against 1.45 times for the search.
      - serious
@@ -204,7 +207,7 @@ changed, and the run or test that covers it. Runs are make targets whose results
      - See C11. The cal bench prints each comparator's step.
      - The cal bench prints trim_step_lo_mv and trim_step_hi_mv (first step), trim_average_lo_mv and
        trim_average_hi_mv, the larger of all four as trim_step_mv, and trim_range_mv. ``review/r4.txt``: first
-       step up to 2.00 mV at ss_cold, average 1.68 to 1.71 mV, under the 1.8 mV aim with a unit of one
+       step up to 2.00 mV at ss_cold, average 1.67 to 1.71 mV, under the 1.8 mV aim with a unit of one
        Cs cell in 75 (pending rows project:review:R4 and C11).
    * - C9
      - A time-out of at most 8 ns at tt that tracks the search is under the 13 ns floor at ss_cold.
@@ -224,7 +227,7 @@ changed, and the run or test that covers it. Runs are make targets whose results
        Vs/35 = 1.79 mV.
      - The cal bench prints trim_step_lo_mv and trim_step_hi_mv (first step), trim_average_lo_mv and
        trim_average_hi_mv, the larger of all four as trim_step_mv, and trim_range_mv. ``review/r4.txt``: first
-       step up to 2.00 mV at ss_cold, average 1.68 to 1.71 mV, under the 1.8 mV aim with a unit of one
+       step up to 2.00 mV at ss_cold, average 1.67 to 1.71 mV, under the 1.8 mV aim with a unit of one
        Cs cell in 75 (pending rows project:review:R4 and C11).
    * - C12
      - The ladder's 200 uA from 1.3 V is 260 uW, trim rails idle at zero trim save nothing once calibrated, and

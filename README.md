@@ -58,10 +58,14 @@ runs one bench of `signoff/phebe.toml` at one corner.
 | Power, tt, 1.8 V, 27 C, 50 MS/s, 1.6 Vpp | 1.63 mW (missed) | 1.0 mW | ramp at tt |
 | Longest search, sampling edge to done, tt / ss_cold / ff_hot | 8.7 / 12.6 / 7.6 ns | | ramp runs |
 | Decision time at 5 mV from the trip point, ss_cold | 0.66 ns | 1.6 ns | `signoff sim ... decision --corner ss_cold` |
-| Untrimmed offset of one stage, no mismatch, tt / ss_cold / ff_hot | 5.97 / 0.65 / 6.69 mV | reported | `make review-r4` |
-| First trim step / 15 steps, tt / ss_cold / ff_hot | 2.21 / 2.64 / 2.06 mV, 27.8 / 29.0 / 25.9 mV | at most 2 mV a step, about 30 mV | same run |
+| Untrimmed offset of one stage, no mismatch, at the stage-3 threshold, tt / ss_cold / ff_hot | 2.30 / −7.40 / 6.04 mV | reported | `make review-r4` |
+| Same, at zero threshold | 3.30 / 0.84 / 3.98 mV | | same run |
+| Difference of the two, tt / ss_cold / ff_hot | 1.00 / 8.24 / 2.06 mV (missed, `doc/notes/cal-threshold-agreement.md`) | 0.3 mV | same run |
+| First trim step, tt / ss_cold / ff_hot | 1.85 / 2.00 / 1.84 mV | about 1.8 mV, at most 2.0 mV | same run |
+| Average of 15 trim steps, and 15 steps | 1.68 / 1.67 / 1.71 mV, 25.2 / 25.1 / 25.6 mV | about 1.8 mV, about 27 mV | same run |
 | Calibration mode, dec bits not following their trims / timed-out conversions, tt | 0 / 0 | 0 | `signoff sim ... calmode --corner tt` |
 | Calibration mode at ss_cold, same two figures | 0 / 0 | 0 | `make review-r2r3` |
+| Untrimmed offset sigma, 60 comparators of 30 fixed-seed mismatch samples, tt | 6.37 mV (mean 4.84 mV, largest 20.3 mV) | 7.5 mV | `make review-offset` |
 | Sampler gains, signal / residue / threshold, tt | 0.3599 / 0.3592 / 0.3596 | equal | `make review-r9` |
 | Untrimmed offset, larger of one stage's two comparators, 8 mismatch samples, tt / ff_hot | 1.4 to 26.8 / 2.5 to 30.4 mV | reported (trim covers about 28 mV) | `signoff run`, cal bench with fixed seeds |
 | Missing codes at 80 MS/s, tt, 0.8 Vpp (stretch) | 0, with 4 fall-backs | 0 | ramp at tt |
