@@ -1,5 +1,5 @@
 * memory: stage 5's decision at the 30/31 transition after a burst at mid-scale and after a burst at 15/16
-* Each run converts a burst of ten samples and then two samples at the test input. The hi comparator of stage 5
+* Each run converts a burst of six samples and then two samples at the test input. The hi comparator of stage 5
 * decides the 30/31 transition; its differential input at the instant it is clocked shows what the residue lines
 * still carry from the burst. A third run moves the test input by 1 mV to refer that difference to the input.
 .include spice/phebe_sequencer.sp
@@ -10,12 +10,12 @@
 
 .param period = {1/fclk}
 .param tfirst = 5n
-.param burst = 10
+.param burst = 6
 .param tstop = {tfirst + (burst + 1.8)*period}
 .param rngv = {fs_vpp > 1.2 ? vdd : 0}
 .param xtest = {15/16*fs_vpp/2}
-.param xhigh = {15/16*fs_vpp/2}
-.param xburst = 0
+.param burst_high = 0
+.param xburst = {burst_high*15/16*fs_vpp/2}
 .param nudge = 0
 
 vvdd vdd 0 {vdd}
@@ -48,20 +48,23 @@ foreach burst_at 0 1 0
   if case eq 2
     alterparam nudge = 1e-3
   end
-  if $burst_at eq 1
-    alterparam xburst = xhigh
-  else
-    alterparam xburst = 0
-  end
+  alterparam burst_high = $burst_at
   reset
   run
+* a failed meas keeps the old value, so each figure starts from a value no run can give
+  let clocked = -1
   meas tran clocked when v(xadc.ck8)=0.9 rise=last
   if clocked < 0
     echo "memory: stage 5 hi never fired"
     quit 1
   end
   let diff = v(xadc.xstage5.xhi.cip) - v(xadc.xstage5.xhi.cin) - v(xadc.xstage5.xhi.crp) + v(xadc.xstage5.xhi.crn)
+  let at_fire = 1e3
   meas tran at_fire find diff at=clocked
+  if at_fire gt 10
+    echo "memory: no comparator input at the firing instant"
+    quit 1
+  end
   let seen[case] = at_fire
   let case = case + 1
 end
