@@ -52,7 +52,7 @@ cd0 dout0 0 10f
 * the first two conversions start from unknown latches, so the average runs over conversions 2 to 9
 .param t0 = {tfirst + 2*period - 1n}
 .param t1 = {tfirst + 10*period - 1n}
-.param to_uw = {-1e6*vdd/(8*period)}
+.param to_uw = {1e6*vdd/(8*period)}
 .meas tran q_total integ i(vvdd) from={t0} to={t1}
 .meas tran q_ref integ i(vvref) from={t0} to={t1}
 .meas tran q_ladder integ i(vladder) from={t0} to={t1}
@@ -72,5 +72,5 @@ cd0 dout0 0 10f
 .meas tran firing_uw param='to_uw*q_firing'
 .meas tran logic_uw param='to_uw*q_logic'
 .meas tran timeout_uw param='to_uw*q_timeout'
-.meas tran total_uw param='to_uw*q_total + vref_uw'
+.meas tran total_uw param='-to_uw*q_total + vref_uw'
 .end

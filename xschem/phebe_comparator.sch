@@ -181,25 +181,25 @@ T {static} 800 1625 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1120 1580 0 0 {name=MUPH L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1140 1550 0 1 {name=l101 lab=rise}
 C {devices/lab_pin.sym} 1140 1610 0 1 {name=l102 lab=vth}
-C {devices/lab_pin.sym} 1100 1580 0 0 {name=l103 lab=step}
+C {devices/lab_pin.sym} 1100 1580 0 0 {name=l103 lab=step_b}
 C {devices/lab_pin.sym} 1140 1580 0 1 {name=l104 lab=vss}
 T {both rails in 0.2 ns at ss_cold} 1080 1625 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 1580 0 0 {name=MUPL L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 1550 0 1 {name=l105 lab=rise}
 C {devices/lab_pin.sym} 1420 1610 0 1 {name=l106 lab=vtl}
-C {devices/lab_pin.sym} 1380 1580 0 0 {name=l107 lab=step_b}
+C {devices/lab_pin.sym} 1380 1580 0 0 {name=l107 lab=step}
 C {devices/lab_pin.sym} 1420 1580 0 1 {name=l108 lab=vss}
 T {both rails in 0.2 ns at ss_cold} 1360 1625 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1800 0 0 {name=MDNH L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1770 0 1 {name=l109 lab=fall}
 C {devices/lab_pin.sym} 20 1830 0 1 {name=l110 lab=vth}
-C {devices/lab_pin.sym} -20 1800 0 0 {name=l111 lab=step_b}
+C {devices/lab_pin.sym} -20 1800 0 0 {name=l111 lab=step}
 C {devices/lab_pin.sym} 20 1800 0 1 {name=l112 lab=vss}
 T {both rails in 0.2 ns at ss_cold} -40 1845 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_01v8.sym} 280 1800 0 0 {name=MDNL L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 300 1770 0 1 {name=l113 lab=fall}
 C {devices/lab_pin.sym} 300 1830 0 1 {name=l114 lab=vtl}
-C {devices/lab_pin.sym} 260 1800 0 0 {name=l115 lab=step}
+C {devices/lab_pin.sym} 260 1800 0 0 {name=l115 lab=step_b}
 C {devices/lab_pin.sym} 300 1800 0 1 {name=l116 lab=vss}
 T {both rails in 0.2 ns at ss_cold} 240 1845 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_01v8.sym} 560 1800 0 0 {name=MSPU L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
