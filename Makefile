@@ -8,6 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
 .PHONY: all setup netlists sim check test signoff review review-r1 review-r2r3 review-r4 review-r7 review-r9 review-offset review-power
+.PHONY: review-crossed
 all: netlists
 
 netlists: $(NETLISTS)
@@ -76,3 +77,28 @@ review-power: netlists
 	$(PYTHON) review/split_supplies.py . build/power
 	@$(RECORD) review/power.txt signoff sim review/review.toml power --corner tt --at fs_vpp=1.6 --out build/review-power
 	@cat review/power.txt
+
+# block benches once at the crossed corners of review/crossed.toml, and at tt for reference, two simulations at a time.
+# The sequencer bench is left out: at ss_hot it had not finished after 10 CPU minutes.
+CROSSED_CORNERS := ss_hot ff_cold ff_hot_low_supply ss_cold_rc_low ff_hot_rc_high
+CROSSED_BENCHES := decision tracking residue comparator sampler cal ladder
+CROSSED_RUNS := $(foreach bench,$(CROSSED_BENCHES),$(foreach corner,$(CROSSED_CORNERS) tt,build/crossed/$(bench)-$(corner).txt))
+CROSSED_INPUTS := review/crossed.toml review/review.toml $(NETLISTS) $(wildcard spice/*.sp benches/*.sp benches/blocks/*.sp)
+
+review-crossed: netlists
+	@$(MAKE) --no-print-directory -j 2 $(CROSSED_RUNS)
+	@cat $(CROSSED_RUNS) > review/crossed.txt
+	@cat review/crossed.txt
+
+# review/review.toml has no decision bench
+build/crossed/decision-tt.txt: $(CROSSED_INPUTS)
+	@mkdir -p build/crossed
+	@$(RECORD) $@ signoff sim signoff/phebe.toml decision --corner tt --samples 0 --out build/crossed-decision-tt
+
+build/crossed/%-tt.txt: $(CROSSED_INPUTS)
+	@mkdir -p build/crossed
+	@$(RECORD) $@ signoff sim review/review.toml $* --corner tt --samples 0 --out build/crossed-$*-tt
+
+build/crossed/%.txt: $(CROSSED_INPUTS)
+	@mkdir -p build/crossed
+	@$(RECORD) $@ signoff sim review/crossed.toml $(word 1,$(subst -, ,$*)) --corner $(word 2,$(subst -, ,$*)) --samples 0 --out build/crossed-$*
