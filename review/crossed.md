@@ -75,7 +75,27 @@ The bench takes droop as the drift of a 1.25 times full-scale sample from 10 ns 
 
 ## Ladder
 
-The ladder bench takes about 6 CPU minutes a run. Its figures are in the record when the target has finished.
+The ladder bench prints some 90 figures. These are the ones with a line in the plan, or that move most across the corners; the worst spread and pair resistance are taken over every line pair.
+
+| Figure | tt | ss_hot | ff_cold | ff_hot_low_supply | ss_cold_rc_low | ff_hot_rc_high | Limit |
+|---|---|---|---|---|---|---|---|
+| vref_current_i_ua | 192.8 | 162.7 | 228.9 | 160.2 | 232.3 | 160.3 | |
+| vref_power_uw | 253.7 | 214.9 | 300.2 | 211.9 | 304.5 | 212.0 | |
+| kick_s4p8_mv | 0.36 | 0.35 | 0.37 | 0.42 | 0.30 | 0.41 | 1, with residue settling |
+| kick_s4p12_mv | 0.63 | 0.66 | 0.61 | 0.71 | 0.55 | 0.72 | 1, with residue settling |
+| refill_s5p8_mv | 0.09 | 0.79 | 0.03 | 0.30 | 0.07 | 0.24 | |
+| copy_error_s5p8_mv | 0.45 | 1.17 | 0.35 | 0.73 | 0.36 | 0.67 | |
+| settle_plate_s5p8_mv | 0.68 | 5.91 | 0.69 | 1.20 | 0.83 | 1.14 | |
+| threshold_s3_mv | -1.25 | -1.49 | -1.08 | -1.47 | -1.13 | -1.47 | |
+| threshold_s4_mv | -0.73 | -0.91 | -0.61 | -0.90 | -0.65 | -0.89 | |
+| threshold_s5_mv | -0.39 | -0.48 | -0.32 | -0.48 | -0.34 | -0.47 | |
+| worst spread_mv | 9.9 | 14.8 | 7.5 | 14.9 | 6.9 | 16.1 | |
+| worst rpair_ohm | 1843 | 2203 | 1540 | 2202 | 1554 | 2188 | |
+| vcm_shift_mv | 5.8 | 9.1 | 5.0 | 9.5 | 3.9 | 11.0 | |
+| trim_rail_shift_mv | -2.4 | -3.7 | -2.0 | -3.9 | -1.6 | -4.3 | |
+| invalid_conversions | 69 | 73 | 57 | 73 | 56 | 73 | |
+
+The kick stays within its line at every crossing. Line spread and pair resistance follow res high, and the three high RC crossings are about 1.5 times tt. The plan's 0.5 mV line for the code-dependent shift is already far exceeded at tt, as the note on ladder line loading records, so the crossings add no new failure there. At ss_hot the stage-5 plate is still 5.9 mV from its final level 1 ns after the select, against 0.7 mV at tt, which agrees with the slow residue settling at that corner.
 
 ## What failed
 
@@ -110,6 +130,6 @@ Seconds of user and system time, ngspice included, from the record.
 | comparator | 98 | 115 | 120 | 99 | 101 | 97 |
 | sampler | 79 | 89 | 89 | 78 | 81 | 88 |
 | cal | 48 | 41 | 61 | 42 | 40 | 49 |
-| ladder |  |  |  |  |  |  |
+| ladder | 378 | 335 | 414 | 353 | 308 | 312 |
 
 The stopped sequencer run at ss_hot took 608 s before it was ended.
