@@ -59,7 +59,7 @@ The comparator bench stopped at every corner, tt included, with "wrong or no dec
 | track_tau_ps | 99.1 | 124.0 | 79.3 | 104.0 | 120.5 | 108.6 | 150 |
 | switch_energy_fj | 1018 | 941 | 1124 | 1072 | 825 | 1273 | |
 
-The bench takes droop as the drift of a 1.25 times full-scale sample from 10 ns to 17.9 ns, and says the figure is meant for the fast hot corner, since at slow corners the fold of so large a sample is still settling. The ss_cold_rc_low figure is that settling. The two hot fast figures are a loss of charge, which fits the forward-biased p-well junction that the vcm switch note expects for a large sample at ff_hot.
+The bench takes droop as the drift of a 1.25 times full-scale sample from 10 ns to 17.9 ns, and says the figure is meant for the fast hot corner, since at slow corners the fold of so large a sample is still settling. The ss_cold_rc_low figure is that settling. The two hot fast figures are a loss of charge, which fits the forward-biased p-well junction that "NMOS switches at vcm are nearly off at ss_cold" expects for a large sample at ff_hot.
 
 ## Offset and trim step of one stage
 
@@ -95,7 +95,7 @@ The ladder bench prints some 90 figures. These are the ones with a line in the p
 | trim_rail_shift_mv | -2.4 | -3.7 | -2.0 | -3.9 | -1.6 | -4.3 | |
 | invalid_conversions | 69 | 73 | 57 | 73 | 56 | 73 | |
 
-The kick stays within its line at every crossing. Line spread and pair resistance follow res high, and the three high RC crossings are about 1.5 times tt. The plan's 0.5 mV line for the code-dependent shift is already far exceeded at tt, as the note on ladder line loading records, so the crossings add no new failure there. At ss_hot the stage-5 plate is still 5.9 mV from its final level 1 ns after the select, against 0.7 mV at tt, which agrees with the slow residue settling at that corner.
+The kick stays within its line at every crossing. Line spread and pair resistance follow res high, and the three high RC crossings are about 1.5 times tt. The plan's 0.5 mV line for the code-dependent shift is already far exceeded at tt, as "Ladder line loading in the second cut" records, so the crossings add no new failure there. At ss_hot the stage-5 plate is still 5.9 mV from its final level 1 ns after the select, against 0.7 mV at tt, which agrees with the slow residue settling at that corner.
 
 ## What failed
 
