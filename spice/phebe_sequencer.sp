@@ -72,7 +72,9 @@ xhold holdb vss vss vdd vdd hold sky130_fd_sc_hd__inv_8
 xfs12 holdb vss vss vdd vdd fs12 sky130_fd_sc_hd__inv_4
 
 * stage 1 firing, once its fold has closed and the bottom plates have settled at vcm
-xfire fs12 vss vss vdd vdd fire0 sky130_fd_sc_hd__clkdlybuf4s25_1
+* The wait runs from the loaded hold net itself, since the plates follow its slow edge; with a shorter wait the
+* comparator fired into a moving common mode and took the wrong sign.
+xfire hold vss vss vdd vdd fire0 sky130_fd_sc_hd__clkdlybuf4s50_1
 xck0 fire0 vss vss vdd vdd ck0 sky130_fd_sc_hd__buf_4
 
 * stage 2 residues
@@ -96,7 +98,7 @@ xck8 c5p c6p cal_fire enable5 vss vss vdd vdd ck8 sky130_fd_sc_hd__o31a_4
 * residue settling before stages 3 to 5 fire
 * Each wait starts once a select of the stage has switched, and runs beside the previous stage's decision.
 * A bottom plate needs about 0.9 ns after its select to come within 0.5 mV of its line, so the wait is a
-* clkdlybuf4s25 and the select path is built from x2 and x4 cells.
+* clkdlybuf4s50 and the select path is built from x2 and x4 cells.
 * In calibration the enables are held high, since every comparator fires from stage 1's firing.
 xapplied3 p30b n30b vss vss vdd vdd applied3 sky130_fd_sc_hd__nand2_1
 xapplied4 p40b n40b p41b n41b vss vss vdd vdd applied4 sky130_fd_sc_hd__nand4_1
@@ -105,9 +107,9 @@ xapplied5n n50b n51b n52b n53b vss vss vdd vdd applied5n sky130_fd_sc_hd__nand4_
 xsettle3 applied3 cal vss vss vdd vdd settle3 sky130_fd_sc_hd__or2_1
 xsettle4 applied4 cal vss vss vdd vdd settle4 sky130_fd_sc_hd__or2_1
 xsettle5 applied5p applied5n cal vss vss vdd vdd settle5 sky130_fd_sc_hd__or3_1
-xenable3 settle3 vss vss vdd vdd enable3 sky130_fd_sc_hd__clkdlybuf4s25_1
-xenable4 settle4 vss vss vdd vdd enable4 sky130_fd_sc_hd__clkdlybuf4s25_1
-xenable5 settle5 vss vss vdd vdd enable5 sky130_fd_sc_hd__clkdlybuf4s25_1
+xenable3 settle3 vss vss vdd vdd enable3 sky130_fd_sc_hd__clkdlybuf4s50_1
+xenable4 settle4 vss vss vdd vdd enable4 sky130_fd_sc_hd__clkdlybuf4s50_1
+xenable5 settle5 vss vss vdd vdd enable5 sky130_fd_sc_hd__clkdlybuf4s50_1
 
 * comparator states
 xidle0 c0p c0n vss vss vdd vdd idle0 sky130_fd_sc_hd__nor2_1
