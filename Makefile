@@ -7,7 +7,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all setup netlists sim check test signoff review review-r1 review-r2r3 review-r4 review-r7 review-r9 review-offset review-power
+.PHONY: all setup netlists sim check test signoff review review-r1 review-r2r3 review-r4 review-r7 review-r9 review-offset review-power review-timeout
 .PHONY: review-crossed
 all: netlists
 
@@ -38,7 +38,7 @@ signoff: netlists
 check: netlists test signoff
 
 # design review runs, each records its result under review/
-review: review-r1 review-r2r3 review-r4 review-r7 review-r9 review-offset review-power
+review: review-r1 review-r2r3 review-r4 review-r7 review-r9 review-offset review-power review-timeout
 
 # Each run writes what it printed, its exit status and its CPU time (ngspice runs as a child of signoff).
 RECORD = record() { out=$$1; shift; { echo "\# make $$(basename $$out .txt): $$*"; \
@@ -102,3 +102,12 @@ build/crossed/%-tt.txt: $(CROSSED_INPUTS)
 build/crossed/%.txt: $(CROSSED_INPUTS)
 	@mkdir -p build/crossed
 	@$(RECORD) $@ signoff sim review/crossed.toml $(word 1,$(subst -, ,$*)) --corner $(word 2,$(subst -, ,$*)) --samples 0 --out build/crossed-$*
+
+# time-out against the longest search of the sequencer with comparator stand-ins, three corners side by side
+review-timeout: netlists
+	@for corner in tt ss_cold ff_hot; do \
+	  $(RECORD) review/timeout_$$corner.txt signoff sim review/review.toml sequencer --corner $$corner --out build/review-timeout-$$corner & \
+	done; wait
+	@cat review/timeout_tt.txt review/timeout_ss_cold.txt review/timeout_ff_hot.txt > review/timeout.txt
+	@rm review/timeout_tt.txt review/timeout_ss_cold.txt review/timeout_ff_hot.txt
+	@cat review/timeout.txt

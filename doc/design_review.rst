@@ -24,10 +24,9 @@ changed, and the run or test that covers it. Runs are make targets whose results
        typical). An undecided stage reads folded bit 1 (B1 = 1 for stage 1) and every later folded bit 0, which is
        the code next to its threshold.
      - ``make review-r1``: the converter at ss_cold with inputs placed on each stage's threshold by bisection.
-       Not yet recorded: the run takes about an hour and did not finish here. The ramps show the longest search
-       at 8.7 ns (tt) and 12.6 ns (ss_cold), over the plan's 11.5 ns, and the time-out at ss_cold runs past the
-       next sampling edge (``doc/notes/timeout-window.md``), which this run is expected to show as lost
-       conversions.
+       Not recorded on the second cut: it costs about one ramp at ss_cold and did not fit beside the corner ramps
+       here. The ramp at ss_cold gives the longest search (below), and ``make review-timeout`` the time-out
+       (C5). Pending row project:review:R1.
    * - R2
      - With cal = 1 and B1 = 0 the signal pairs of stages 3 to 5 connected crossed and saw twice the threshold,
        far beyond the trim range.
@@ -36,15 +35,18 @@ changed, and the run or test that covers it. Runs are make targets whose results
      - ``make review-r2r3``: the converter in calibration mode at ss_cold (``benches/calmode.sp``) with trims at full
        magnitude, each comparator's sign set by one bit of its index and then inverted, so every dec bit must follow
        its own trim, including those of stages 3 to 5 whose fold follows B1 in normal mode. The cal bench checks one
-       stage's fold held crossed under cal. ``review/r2r3.txt``: 0 wrong dec bits, 0 timed-out and 0 lost
-       conversions (schematic).
+       stage's fold held crossed under cal. ``review/r2r3.txt`` on the second cut: 5 of 72 dec bits wrong at ss_cold
+       (stage 1 in four of eight conversions, comparator 3 in one), 0 timed-out and 0 lost conversions (schematic).
+       The stage 1 comparator resolves slowly against the full trim, so it carries about 14 mV of systematic offset
+       at its inputs in calibration mode at ss_cold, more than the trim; at tt the same bench has no wrong bit
+       (row calibration_dec). Pending row project:review:R2.
    * - R3
      - Calibrated comparators sit within a step of their trip point, so a calibration conversion through the
        binary search overran the time-out and the fallback read as a decision.
      - serious
      - In calibration all nine comparators fire together from stage 1's firing, and dec_valid reports a
        conversion that timed out.
-     - ``make review-r2r3``: every calibration conversion valid. ``review/r2r3.txt``: 0 of 8 timed out
+     - ``make review-r2r3``: every calibration conversion valid. ``review/r2r3.txt``: 0 of 8 timed out at ss_cold
        (schematic).
    * - R4
      - A trim that unbalances the integrating nodes scales with I/gm, about 1.8 times across the corners.
@@ -52,9 +54,9 @@ changed, and the run or test that covers it. Runs are make targets whose results
      - Binary-weighted trim capacitors on the reference inputs, far plates stepped by a fixed ladder voltage,
        equal dummies on the signal inputs. The sampling capacitors are made of the same unit as the trim.
      - ``make review-r4``: trim step and range from the cal bench at every corner, nominal devices.
-       ``review/r4.txt``: first step 1.85 / 2.00 / 1.84 mV, average of 15 steps 1.68 / 1.67 / 1.71 mV, 15 steps
-       25.2 / 25.1 / 25.6 mV at tt / ss_cold / ff_hot (schematic). The first step is still larger than the
-       average, so the trim is not yet uniform.
+       ``review/r4.txt``: first step 1.87 / 2.00 / 1.84 mV, average of 15 steps 1.69 / 1.73 / 1.72 mV, 15 steps
+       25.4 / 25.9 / 25.8 mV at tt / ss_cold / ff_hot (schematic). The step holds within 9 % over the corners, but
+       the first step is larger than the average and reaches the 2.0 mV limit at ss_cold.
    * - R5
      - One decision a reading with 1.5 mV rms noise reads the wrong sign 5.9 % of the time, and the count runs
        away to 15.
@@ -73,10 +75,11 @@ changed, and the run or test that covers it. Runs are make targets whose results
      - About 2000 BSIM4 instances over 128 conversions take at least 16 CPU minutes a ramp.
      - serious
      - Trip points by bisection only, 80 MS/s and agreement in one range, a CPU budget of 10 minutes a ramp.
-     - ``make review-r7``: CPU time of each bench. Not yet recorded by the target; a ramp took about 72 CPU
-       minutes at tt (``/usr/bin/time`` over four ramps sharing eight cores), far over the budget of 10, about 4
-       minutes of it in ngspice reading the kit's models. The cal bench takes about 2 CPU minutes a corner
-       (``review/r4.txt``).
+     - ``make review-r7``: CPU time of each bench. Not rerun by the target on the second cut; ``/usr/bin/time``
+       over the corner ramps gives about 37 CPU minutes a ramp at tt and ff_hot (seven ramps sharing eight cores),
+       against the budget of 20. A decision run takes under a minute, a cal run about one minute, a calmode run
+       about 4 minutes and the memory bench about 10 (schematic). The ramp's time limit in ``signoff/phebe.toml`` is
+       90 minutes until the ramp meets its budget. Pending row project:review:R7.
    * - R8
      - A 0.26 LSB ramp step leaves each transistor transition uncertain by 0.13 LSB, so a true 0.45 LSB model
        error could pass.
@@ -90,8 +93,8 @@ changed, and the run or test that covers it. Runs are make targets whose results
      - Bottom-plate sampling, so input and residues share one gain, and a threshold pair that copies the signal
        path.
      - ``make review-r9``: signal, residue and threshold gains of the sampler measured separately.
-       ``review/r9.txt``: 0.3599, 0.3592 and 0.3596 at tt, residue 0.20 % low (schematic, comparator load by a
-       stand-in capacitor).
+       ``review/r9.txt``: 0.5846, 0.5859 and 0.5863 at tt, threshold 0.29 % and residue 0.22 % above the
+       signal (schematic, real comparator load).
    * - R10
      - The residue step of stage n+1 kicks the line pair of stage n while it decides.
      - minor
@@ -148,15 +151,21 @@ changed, and the run or test that covers it. Runs are make targets whose results
      - The selection moves onto the signal bottom plates: each residue choice is one phebe_residue cell whose
        single-device switches connect a stage copy pair straight to one slice's plates, signed by B1. No
        intermediate node remains.
-     - Not yet in the converter: the memory bench comes with the rebuilt residue path. The ramps at tt still fall
-       back by one step at 9 (0.8 Vpp) and 3 (1.6 Vpp) transitions (pending rows code_order_typical and
-       project:review:C1).
+     - In the converter: eight phebe_residue cells switch the stage copies straight onto the slices' plates.
+       The memory bench (``benches/memory.sp``, the project's row residue_memory) converts x = 15/16 after six
+       conversions at mid-scale and after six at 15/16: the 30/31 trip point moves 2.90 mV at tt in the 0.8 Vpp
+       range against 0.5 mV (schematic). No node keeps a residue now; the shift is the lines' DC level moving with
+       their use (R6, ``doc/notes/ladder-line-loading.md``). Pending rows residue_memory and project:review:C1.
    * - C2
      - Power was 1.65 mW at tt, half of it the samplers' switch drive.
      - serious
      - NMOS-only switches at vcm, single-device residue switches, no control decoding in the samplers (one driver
        a phase net in the sequencer), a time-out chain without MIM loads.
-     - Not yet in the converter: power at tt is still 1.63 mW (pending rows power and project:review:C2).
+     - ``make review-power``: eight conversions at tt, 1.6 Vpp, with one supply for each block
+       (``review/power.txt``, schematic): ladder 253 uW from vref, sampling phase drivers 493 uW, comparators
+       109 uW, other logic 99 uW, comparator clocks and residue waits 95 uW, residue selects 33 uW, time-out
+       33 uW, 1114 uW in all. The input PMOS gates are most of the sampling drive (``doc/notes/power.md``). Pending
+       row power.
    * - C3
      - The cal bench fed the residues through 1 kohm with no decoupling and read the threshold at another time
        than its sampling, and printed 6 mV of offset that the comparator does not have.
@@ -164,32 +173,36 @@ changed, and the run or test that covers it. Runs are make targets whose results
      - Residues from decoupled sources like the stage copies, through phebe_residue cells; threshold read at the
        sampling instant; offset at zero threshold compared with the offset at the stage's threshold.
      - ``make review-r4``: the cal bench finds the untrimmed trip at the stage-3 threshold and at zero threshold in
-       one run, nominal devices. ``review/r4.txt``: the two offsets differ by 1.00 / 8.24 / 2.06 mV at tt /
-       ss_cold / ff_hot against 0.3 mV, so the finding stands for the design (``doc/notes/cal-threshold-agreement.md``,
-       pending row project:review:C3).
+       one run, nominal devices. ``review/r4.txt`` on the second cut: the two offsets differ by 0.61 / 8.78 /
+       2.22 mV at tt / ss_cold / ff_hot against 0.3 mV, so the finding stands (``doc/notes/cal-threshold-agreement.md``,
+       pending row project:review:C3). Equal on-resistance in the residue switches
+       (``doc/notes/residue-switch-balance.md``) took the tt figure from 1.00 mV to 0.61 mV.
    * - C4
      - The charge-sharing gain was 0.34, so the comparator's offset reached the input three times larger.
      - serious
-     - Cs of 35 cells of cap_mim_m3_1 1.2 um x 1.2 um, the trim unit one cell of that array, smaller switch
+     - Cs of 75 cells of cap_mim_m3_1 0.9 um x 0.9 um, the trim unit one cell of that array, smaller switch
        junctions on the top node.
-     - ``make review-offset``: the cal bench over 30 fixed-seed mismatch samples at tt. ``review/offset.txt``:
-       6.37 mV sigma over 60 comparators, mean 4.84 mV, largest 20.3 mV (schematic, sampler of 75 cells). This run
-       used the bench before its threshold read and clock were moved for ss_cold, which changes the tt offsets by
-       about 0.7 mV.
-       signoff exits 1 on that run because the cal bench prints no offset_after_mv until phebe_calctrl exists.
+     - ``make review-offset``: the cal bench over 30 fixed-seed mismatch samples at tt. ``review/offset.txt`` on the
+       second cut: 6.34 mV sigma over 60 comparators (under 7.5 mV), mean -1.07 mV, largest 18.4 mV, inside the
+       25 mV trim range; g is 0.585 with the real comparator load (``review/r9.txt``). Schematic. signoff exits 1 on
+       that run only because the cal bench prints no offset_after_mv until phebe_calctrl exists.
    * - C5
      - MIM-loaded delay cells slowed 1.8 times from tt to ss_cold against 1.45 times for the search.
      - serious
      - A time-out from a chain of plain cells, 1.25 to 1.3 times the slowest code at every corner.
-     - Not yet in the converter: the time-out chain still has MIM loads (pending rows project:review:C5 and R1).
+     - ``make review-timeout``: the sequencer with comparator stand-ins (decision time 1 LSB from a threshold,
+       set for each corner) at three corners, ``review/timeout.txt``: the time-out is 1.26 / 1.25 / 1.24 times the
+       longest search at tt / ss_cold / ff_hot, 9.6 / 13.2 / 7.9 ns (schematic). The chain is plain delay cells,
+       18 up and 18 down, with every fourth a clkdlybuf4s50. ff_hot is 0.01 under the window. Pending row
+       project:review:C5.
    * - C6
      - A ramp took about 72 CPU minutes at tt.
      - serious
      - Fewer transistors: no decoding in the samplers, NMOS-only switches, four-device residue cells.
-     - Not yet in the converter: a ramp still takes about 72 CPU minutes at tt (pending row project:review:R7).
-       ngspice's parameter expansion grows about as the 1.7th power of the number of kit instances and does not
-       depend on the schematics' junction expressions or on the low-Vt models (small decks of 100 to 800 nfet_01v8
-       instances), so only fewer instances cut it.
+     - A ramp still takes about 37 CPU minutes at tt (3,000 or so devices), against 20 (pending row
+       project:review:R7). ngspice's parameter expansion grows about as the 1.7th power of the number of kit
+       instances and does not depend on the schematics' junction expressions or on the low-Vt models (small decks
+       of 100 to 800 nfet_01v8 instances), so only fewer instances cut it.
    * - C7
      - Transfer gain of 1.08 and codes up to 2 LSB off at tt.
      - serious
@@ -198,37 +211,40 @@ changed, and the run or test that covers it. Runs are make targets whose results
        its n line that opposes the ladder current. Less charge a use (no selector junctions), pair decoupling
        and 32 ohm stage copies. The ramp prints the largest transition error.
      - Cause measured with ``review/review.toml`` bench transfer_gain on the first converter at tt: line pairs 2.5 to
-       4.8 % short after ten conversions, residues on the plates 5 to 7 % short, the sampled input within 0.2 %. The
-       ramp now prints transition_error_lsb, held by the project's row transition_accuracy at 0.3 LSB (pending until
-       the fix is in the converter). ``signoff run`` at tt: 1.21 LSB (0.8 Vpp) and 1.65 LSB (1.6 Vpp), schematic.
+       4.8 % short after ten conversions. On the second cut a twelve-input run at tt shows the stage 5 line pair 2 to
+       4 % short while converting. The ramps print transition_error_lsb, held by the project's row
+       transition_accuracy at 0.3 LSB: 2.00 / 1.69 LSB at tt (0.8 / 1.6 Vpp), where the codes also dither by one
+       step around many transitions, and 0.79 / 0.43 LSB at ff_hot (schematic). Pending row transition_accuracy.
    * - C8
      - The first trim step read 2.06 to 2.64 mV over the corners.
      - minor
      - See C11. The cal bench prints each comparator's step.
      - The cal bench prints trim_step_lo_mv and trim_step_hi_mv (first step), trim_average_lo_mv and
        trim_average_hi_mv, the larger of all four as trim_step_mv, and trim_range_mv. ``review/r4.txt``: first
-       step up to 2.00 mV at ss_cold, average 1.67 to 1.71 mV, under the 1.8 mV aim with a unit of one
-       Cs cell in 75 (pending rows project:review:R4 and C11).
+       step 1.87 / 2.00 / 1.84 mV at tt / ss_cold / ff_hot, average 1.69 to 1.73 mV, under the 1.8 mV aim with a
+       unit of one Cs cell in 75. No row holds the step yet, since the nominal first step already sits at the
+       limit at ss_cold (pending rows project:review:R4 and C11).
    * - C9
      - A time-out of at most 8 ns at tt that tracks the search is under the 13 ns floor at ss_cold.
      - serious
      - The 8 ns bound is dropped; the time-out is 1.25 to 1.3 times the slowest code at every corner.
-     - Not yet in the converter: the time-out chain still has MIM loads (pending rows project:review:C5 and R1).
+     - As C5: ``review/timeout.txt``.
    * - C10
      - Resetting selector outputs to vcm would draw the node's full charge from a line at every conversion.
      - serious
      - No selector output node at all (C1); a line now gives (Cs(1 - g) + junctions) times the step a use.
-     - Not yet in the converter (see C1).
+     - In the converter (C1): the memory bench measures what a line still carries.
    * - C11
      - A 1 um2 trim unit against a differently drawn Cs moves the step with the MIM corner, and its mismatch puts
        3 % of comparators over 2 mV.
      - serious
-     - The trim unit is one cell of the Cs array and the far-plate step is 62.5 mV of the ladder, so the step is
-       Vs/35 = 1.79 mV.
+     - The trim unit is one cell of the Cs array and the far-plate step is 62.5 mV between ladder taps 8 and 13,
+       applied to both reference inputs in opposite directions, so the step is 2 Vs/75 = 1.67 mV.
      - The cal bench prints trim_step_lo_mv and trim_step_hi_mv (first step), trim_average_lo_mv and
        trim_average_hi_mv, the larger of all four as trim_step_mv, and trim_range_mv. ``review/r4.txt``: first
-       step up to 2.00 mV at ss_cold, average 1.67 to 1.71 mV, under the 1.8 mV aim with a unit of one
-       Cs cell in 75 (pending rows project:review:R4 and C11).
+       step 1.87 / 2.00 / 1.84 mV at tt / ss_cold / ff_hot, average 1.69 to 1.73 mV, under the 1.8 mV aim with a
+       unit of one Cs cell in 75. No row holds the step yet, since the nominal first step already sits at the
+       limit at ss_cold (pending rows project:review:R4 and C11).
    * - C12
      - The ladder's 200 uA from 1.3 V is 260 uW, trim rails idle at zero trim save nothing once calibrated, and
        CPU was budgeted for the ramp only.

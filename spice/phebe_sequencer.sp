@@ -1,6 +1,6 @@
 * phebe_sequencer: sampling phases, firing, residue selects, time-out and output registers from sky130_fd_sc_hd cells
 
-* time-out, one pass up and one pass down a chain of 17 delay cells, started by stage 1's firing
+* time-out, one pass up and one pass down a chain of 18 delay cells, started by stage 1's firing
 * The pass up sets halfway at the far end and turns the chain round, and the pass down ends the time-out there.
 * Every fourth cell is a clkdlybuf4s50, whose delay scales like a comparator decision; the dlygate4sd2 cells scale like the logic.
 .subckt phebe_timeout vdd vss start timeout
@@ -21,7 +21,8 @@ xd13 d12 vss vss vdd vdd d13 sky130_fd_sc_hd__dlygate4sd2_1
 xd14 d13 vss vss vdd vdd d14 sky130_fd_sc_hd__dlygate4sd2_1
 xd15 d14 vss vss vdd vdd d15 sky130_fd_sc_hd__dlygate4sd2_1
 xd16 d15 vss vss vdd vdd d16 sky130_fd_sc_hd__clkdlybuf4s50_1
-xd17 d16 vss vss vdd vdd far sky130_fd_sc_hd__dlygate4sd2_1
+xd17 d16 vss vss vdd vdd d17 sky130_fd_sc_hd__dlygate4sd2_1
+xd18 d17 vss vss vdd vdd far sky130_fd_sc_hd__dlygate4sd2_1
 xhalfway halfway far start vss vss vdd vdd halfway sky130_fd_sc_hd__o21a_1
 xtimeout far halfway vss vss vdd vdd timeout sky130_fd_sc_hd__and2b_1
 .ends

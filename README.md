@@ -18,8 +18,8 @@ to 5 have two each, so nine comparators are built and five fire for each sample.
                   |                                        +--+-------------+----+
    vip, vin       v                                           | phases, ck  ^ decisions
   ----+-----> [stage 1: phebe_msb] ---B1-->                   v             |
-      +-----> [stage 2: phebe_stage lo/hi] ---B2-->  ...  (each stage fires the next)
-      +-----> [stage 3..5: phebe_stage lo/hi + phebe_residue, folded by B1] ---f3..f5-->
+      +-----> [stage 2: phebe_stage lo/hi + phebe_residue cells] ---B2-->  (each stage fires the next)
+      +-----> [stage 3..5: phebe_stage lo/hi + phebe_residue cells, folded by B1] ---f3..f5-->
                                                               |
                                               dout[4:0], done, dec[8:0], dec_valid
 ```
@@ -40,6 +40,17 @@ to 5 have two each, so nine comparators are built and five fire for each sample.
 | done | output | High from the end of a conversion until the next sampling edge |
 | dec8..dec0, dec_valid | output | Each comparator's last decision, and whether the last conversion ended without a time-out |
 
+## Design
+
+Each slice holds a signal pair and a threshold pair of cap_mim_m3_1 capacitors (75 cells of 0.9 um by 0.9 um a
+capacitor) with bottom-plate sampling. The residue of a slice is chosen inside phebe_residue cells that switch one
+stage copy of a ladder line pair straight onto that slice's bottom plates, a PMOS for the line above vcm and an NMOS
+for the line below, signed by B1; no node between the line and the plate keeps charge from one conversion to the
+next. The comparator's trim is a 1+2+4+8 array of the same cell on both reference inputs, whose far plates step by
+62.5 mV between ladder taps 8 and 13 as the top plates are released. The sequencer fires stage 1 from hold, each
+later stage from the decisions before it, and stages 3 to 5 only after their residue selects have switched and
+waited; a chain of plain delay cells started by stage 1's firing ends a search that has not finished.
+
 ## Results
 
 Every figure below comes from the schematic (xschem leaf cells with junction areas and estimated wire loads, SPICE
@@ -50,35 +61,41 @@ runs one bench of `signoff/phebe.toml` at one corner.
 | Figure | Result | Limit | Run |
 |---|---|---|---|
 | Missing codes, 128-sample ramp, tt, 0.8 / 1.6 Vpp | 0 / 0 | 0 | `signoff sim signoff/phebe.toml ramp --corner tt` |
-| Code fall-backs on the ramp, tt, 0.8 / 1.6 Vpp | 9 / 3 (missed) | 0 | same run |
+| Samples whose code falls below the previous one, tt, 0.8 / 1.6 Vpp | 26 / 14 (missed) | 0 | same run |
 | Missing codes, ff_hot, 0.8 / 1.6 Vpp | 0 / 0 | 0 | `signoff sim ... ramp --corner ff_hot` |
-| Code fall-backs, ff_hot, 0.8 / 1.6 Vpp | 2 / 0 (missed) | 0 | same run |
-| Missing codes, ss_cold, 0.8 / 1.6 Vpp | 2 / 0 (missed in 0.8 Vpp) | 0 | `signoff sim ... ramp --corner ss_cold` |
-| Code fall-backs, ss_cold, 0.8 / 1.6 Vpp | 4 / 5 (missed) | 0 | same run |
-| Power, tt, 1.8 V, 27 C, 50 MS/s, 1.6 Vpp | 1.63 mW (missed) | 1.0 mW | ramp at tt |
-| Longest search, sampling edge to done, tt / ss_cold / ff_hot | 8.7 / 12.6 / 7.6 ns | | ramp runs |
-| Decision time at 5 mV from the trip point, ss_cold | 0.66 ns | 1.6 ns | `signoff sim ... decision --corner ss_cold` |
-| Untrimmed offset of one stage, no mismatch, at the stage-3 threshold, tt / ss_cold / ff_hot | 2.30 / −7.40 / 6.04 mV | reported | `make review-r4` |
-| Same, at zero threshold | 3.30 / 0.84 / 3.98 mV | | same run |
-| Difference of the two, tt / ss_cold / ff_hot | 1.00 / 8.24 / 2.06 mV (missed, `doc/notes/cal-threshold-agreement.md`) | 0.3 mV | same run |
-| First trim step, tt / ss_cold / ff_hot | 1.85 / 2.00 / 1.84 mV | about 1.8 mV, at most 2.0 mV | same run |
-| Average of 15 trim steps, and 15 steps | 1.68 / 1.67 / 1.71 mV, 25.2 / 25.1 / 25.6 mV | about 1.8 mV, about 27 mV | same run |
+| Code fall-backs, ff_hot, 0.8 / 1.6 Vpp | 0 / 0 | 0 | same run |
+| Missing codes, ss_cold, 0.8 / 1.6 Vpp | SSMISS | 0 | `signoff sim ... ramp --corner ss_cold` |
+| Code fall-backs, ss_cold, 0.8 / 1.6 Vpp | SSREV | 0 | same run |
+| Largest transition error on the ramp, tt, 0.8 / 1.6 Vpp | 2.00 / 1.69 LSB (missed) | 0.3 LSB | ramp at tt |
+| Same, ff_hot | 0.79 / 0.43 LSB | | ramp at ff_hot |
+| Power, tt, 1.8 V, 27 C, 50 MS/s, 1.6 Vpp | 1.12 mW (missed) | 1.0 mW | ramp at tt |
+| Power by block, tt, 1.6 Vpp: ladder (vref) / sampling drive / comparators / logic / clocks / selects / time-out | 253 / 493 / 109 / 99 / 95 / 33 / 33 uW, 1114 uW in all | | `make review-power` |
+| Longest search, sampling edge to done, tt / ss_cold / ff_hot | 7.9 / SSSEARCH / 6.9 ns | | ramp runs |
+| Decision time at 5 mV from the trip point, ss_cold | 0.55 ns | 1.6 ns | `signoff sim ... decision --corner ss_cold` |
+| Charge-sharing gain, signal / residue / threshold, tt | 0.585 / 0.586 / 0.586 | at least 0.5, equal | `make review-r9` |
+| Sampler tracking time constant, worst of 0.4 V to 1.4 V, ss_cold / tt | 147 / 97 ps | 150 ps | `signoff sim review/review.toml tracking` |
+| Trip shift at 30/31 after a burst at 15/16 against one at mid-scale, tt, 0.8 Vpp | 2.90 mV (missed) | 0.5 mV | `signoff sim ... memory --corner tt` |
+| Untrimmed offset of one stage, no mismatch, at the stage-3 threshold, tt / ss_cold / ff_hot | 2.75 / 10.59 / 0.23 mV | reported | `make review-r4` |
+| Same, at zero threshold | 2.14 / 1.82 / 1.99 mV | | same run |
+| Difference of the two | 0.61 / 8.78 / 2.22 mV (missed) | 0.3 mV | same run |
+| First trim step, tt / ss_cold / ff_hot | 1.87 / 2.00 / 1.84 mV | at most 2.0 mV | same run |
+| Average of 15 trim steps, and 15 steps | 1.69 / 1.73 / 1.72 mV, 25.4 / 25.9 / 25.8 mV | about 1.8 mV, about 27 mV | same run |
+| Untrimmed offset, 60 comparators of 30 fixed-seed mismatch samples, tt | sigma 6.34 mV, mean -1.07 mV, largest 18.4 mV | sigma under 7.5 mV | `make review-offset` |
 | Calibration mode, dec bits not following their trims / timed-out conversions, tt | 0 / 0 | 0 | `signoff sim ... calmode --corner tt` |
-| Calibration mode at ss_cold, same two figures | 0 / 0 | 0 | `make review-r2r3` |
-| Untrimmed offset sigma, 60 comparators of 30 fixed-seed mismatch samples, tt | 6.37 mV (mean 4.84 mV, largest 20.3 mV) | 7.5 mV | `make review-offset` |
-| Sampler gains, signal / residue / threshold, tt | 0.3599 / 0.3592 / 0.3596 | equal | `make review-r9` |
-| Untrimmed offset, larger of one stage's two comparators, 8 mismatch samples, tt / ff_hot | 1.4 to 26.8 / 2.5 to 30.4 mV | reported (trim covers about 28 mV) | `signoff run`, cal bench with fixed seeds |
-| Missing codes at 80 MS/s, tt, 0.8 Vpp (stretch) | 0, with 4 fall-backs | 0 | ramp at tt |
-| Largest transition error on the ramp, tt, 0.8 / 1.6 Vpp | 1.21 / 1.65 LSB (missed; the line pairs shrink 2.5 to 4.8 % while converting, `doc/notes/transfer-gain.md`) | 0.3 LSB | `signoff run`, ramp at tt |
+| Same at ss_cold | 5 of 72 / 0 (missed) | 0 | `make review-r2r3` |
+| Time-out over the longest search with comparator stand-ins, tt / ss_cold / ff_hot | 1.26 / 1.25 / 1.24 (ff_hot 0.01 under) | 1.25 to 1.3 | `make review-timeout` |
+| 80 MS/s, tt, 0.8 Vpp: missing codes / fall-backs (stretch) | 0 / 24 | 0 | ramp at tt |
+| CPU time of one ramp at tt | about 37 minutes (seven ramps sharing eight cores) | 20 minutes | `/usr/bin/time` over the ramp runs |
+| Block benches at five crossed corners | see `review/crossed.md` | | `make review-crossed` |
 
 The ramps at tt are plotted in `doc/plots/ramp_tt_0v8.png` and `doc/plots/ramp_tt_1v6.png`, made by
-`benches/ramp_plot.py` from the ramp runs of `signoff run` at tt (schematic); the fall-backs show as single samples
-one code below their neighbours at a transition.
+`benches/ramp_plot.py` from the ramp runs at tt (schematic). At tt the codes dither by one step, sometimes two, for
+a few samples around many transitions, which the fall-back count shows; at ff_hot the same ramps are clean. A run
+of sixteen conversions at tt showed stages 4 and 5 firing while the residue on their bottom plates was still a few
+millivolts from its line.
 
 Rows that are not met, and parts not yet built (the calibration controller, the model, the drawn stage), stand in
-`signoff/pending` with their reasons. A ramp of 130 conversions takes about 72 CPU minutes at tt (ngspice user time,
-four ramps running together on eight cores), against a budget of 10; about 4 minutes of that is ngspice reading the
-kit's models for some 3,000 devices.
+`signoff/pending` with their reasons.
 
 ## Building and checking
 
