@@ -56,7 +56,9 @@ waited; a chain of plain delay cells started by stage 1's firing ends a search t
 Every figure below comes from the schematic (xschem leaf cells with junction areas and estimated wire loads, SPICE
 levels above, sky130_fd_sc_hd cells for the logic), simulated in ngspice with the kit's models; nothing is drawn or
 extracted yet, and there is no behavioural model yet. The run that made each figure is named beside it; `signoff sim`
-runs one bench of `signoff/phebe.toml` at one corner.
+runs one bench of `signoff/phebe.toml` at one corner. The ramp figures come from runs made just before the time-out
+chain gained its eighteenth cell; in those ramps no conversion reached the time-out, since the longest search ends
+before it at every corner.
 
 | Figure | Result | Limit | Run |
 |---|---|---|---|
@@ -64,13 +66,13 @@ runs one bench of `signoff/phebe.toml` at one corner.
 | Samples whose code falls below the previous one, tt, 0.8 / 1.6 Vpp | 26 / 14 (missed) | 0 | same run |
 | Missing codes, ff_hot, 0.8 / 1.6 Vpp | 0 / 0 | 0 | `signoff sim ... ramp --corner ff_hot` |
 | Code fall-backs, ff_hot, 0.8 / 1.6 Vpp | 0 / 0 | 0 | same run |
-| Missing codes, ss_cold, 0.8 / 1.6 Vpp | SSMISS | 0 | `signoff sim ... ramp --corner ss_cold` |
-| Code fall-backs, ss_cold, 0.8 / 1.6 Vpp | SSREV | 0 | same run |
+| Missing codes, ss_cold, 0.8 / 1.6 Vpp | 2 / 0 (missed in 0.8 Vpp) | 0 | `signoff sim ... ramp --corner ss_cold` |
+| Code fall-backs, ss_cold, 0.8 / 1.6 Vpp | 42 / 39 (missed) | 0 | same run |
 | Largest transition error on the ramp, tt, 0.8 / 1.6 Vpp | 2.00 / 1.69 LSB (missed) | 0.3 LSB | ramp at tt |
 | Same, ff_hot | 0.79 / 0.43 LSB | | ramp at ff_hot |
 | Power, tt, 1.8 V, 27 C, 50 MS/s, 1.6 Vpp | 1.12 mW (missed) | 1.0 mW | ramp at tt |
 | Power by block, tt, 1.6 Vpp: ladder (vref) / sampling drive / comparators / logic / clocks / selects / time-out | 253 / 493 / 109 / 99 / 95 / 33 / 33 uW, 1114 uW in all | | `make review-power` |
-| Longest search, sampling edge to done, tt / ss_cold / ff_hot | 7.9 / SSSEARCH / 6.9 ns | | ramp runs |
+| Longest search, sampling edge to done, tt / ss_cold / ff_hot | 7.9 / 11.3 / 6.9 ns | | ramp runs |
 | Decision time at 5 mV from the trip point, ss_cold | 0.55 ns | 1.6 ns | `signoff sim ... decision --corner ss_cold` |
 | Charge-sharing gain, signal / residue / threshold, tt | 0.585 / 0.586 / 0.586 | at least 0.5, equal | `make review-r9` |
 | Sampler tracking time constant, worst of 0.4 V to 1.4 V, ss_cold / tt | 147 / 97 ps | 150 ps | `signoff sim review/review.toml tracking` |
@@ -85,7 +87,7 @@ runs one bench of `signoff/phebe.toml` at one corner.
 | Same at ss_cold | 5 of 72 / 0 (missed) | 0 | `make review-r2r3` |
 | Time-out over the longest search with comparator stand-ins, tt / ss_cold / ff_hot | 1.26 / 1.25 / 1.24 (ff_hot 0.01 under) | 1.25 to 1.3 | `make review-timeout` |
 | 80 MS/s, tt, 0.8 Vpp: missing codes / fall-backs (stretch) | 0 / 24 | 0 | ramp at tt |
-| CPU time of one ramp at tt | about 37 minutes (seven ramps sharing eight cores) | 20 minutes | `/usr/bin/time` over the ramp runs |
+| CPU time of one ramp, tt / ss_cold | about 37 / 49 minutes (seven ramps sharing eight cores) | 20 minutes at tt | `/usr/bin/time` over the ramp runs |
 | Block benches at five crossed corners | see `review/crossed.md` | | `make review-crossed` |
 
 The ramps at tt are plotted in `doc/plots/ramp_tt_0v8.png` and `doc/plots/ramp_tt_1v6.png`, made by
