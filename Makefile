@@ -7,7 +7,8 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all setup netlists sim check test signoff review review-r1 review-r2r3 review-r4 review-r7 review-r9
+.PHONY: all setup netlists sim check test signoff review review-r1 review-r2r3 review-r4 review-r7 review-r9 review-offset review-power review-timeout
+.PHONY: review-crossed
 all: netlists
 
 netlists: $(NETLISTS)
@@ -37,7 +38,7 @@ signoff: netlists
 check: netlists test signoff
 
 # design review runs, each records its result under review/
-review: review-r1 review-r2r3 review-r4 review-r7 review-r9
+review: review-r1 review-r2r3 review-r4 review-r7 review-r9 review-offset review-power review-timeout
 
 # Each run writes what it printed, its exit status and its CPU time (ngspice runs as a child of signoff).
 RECORD = record() { out=$$1; shift; { echo "\# make $$(basename $$out .txt): $$*"; \
@@ -64,3 +65,49 @@ review-r7: netlists
 review-r9: netlists
 	@$(RECORD) review/r9.txt signoff sim review/review.toml sampler --corner tt
 	@cat review/r9.txt
+
+# untrimmed offsets of one stage over 30 fixed-seed mismatch samples at tt, two simulations at a time
+review-offset: netlists
+	@$(RECORD) review/offset_run.txt signoff sim review/review.toml cal --corner tt --samples 30 -j 2 --out build/review-offset
+	@{ cat review/offset_run.txt; $(PYTHON) -m phebe.offsets build/review-offset/spec/cal; } > review/offset.txt; rm review/offset_run.txt
+	@cat review/offset.txt
+
+# power of each block at tt, 1.6 Vpp, from copies of phebe_adc and phebe_sequencer with one supply a block
+review-power: netlists
+	$(PYTHON) review/split_supplies.py . build/power
+	@$(RECORD) review/power.txt signoff sim review/review.toml power --corner tt --at fs_vpp=1.6 --out build/review-power
+	@cat review/power.txt
+
+# block benches once at the crossed corners of review/crossed.toml, and at tt for reference, two simulations at a time.
+# The sequencer bench is left out: at ss_hot it had not finished after 10 CPU minutes.
+CROSSED_CORNERS := ss_hot ff_cold ff_hot_low_supply ss_cold_rc_low ff_hot_rc_high
+CROSSED_BENCHES := decision tracking residue comparator sampler cal ladder
+CROSSED_RUNS := $(foreach bench,$(CROSSED_BENCHES),$(foreach corner,$(CROSSED_CORNERS) tt,build/crossed/$(bench)-$(corner).txt))
+CROSSED_INPUTS := review/crossed.toml review/review.toml $(NETLISTS) $(wildcard spice/*.sp benches/*.sp benches/blocks/*.sp)
+
+review-crossed: netlists
+	@$(MAKE) --no-print-directory -j 2 $(CROSSED_RUNS)
+	@cat $(CROSSED_RUNS) > review/crossed.txt
+	@cat review/crossed.txt
+
+# review/review.toml has no decision bench
+build/crossed/decision-tt.txt: $(CROSSED_INPUTS)
+	@mkdir -p build/crossed
+	@$(RECORD) $@ signoff sim signoff/phebe.toml decision --corner tt --samples 0 --out build/crossed-decision-tt
+
+build/crossed/%-tt.txt: $(CROSSED_INPUTS)
+	@mkdir -p build/crossed
+	@$(RECORD) $@ signoff sim review/review.toml $* --corner tt --samples 0 --out build/crossed-$*-tt
+
+build/crossed/%.txt: $(CROSSED_INPUTS)
+	@mkdir -p build/crossed
+	@$(RECORD) $@ signoff sim review/crossed.toml $(word 1,$(subst -, ,$*)) --corner $(word 2,$(subst -, ,$*)) --samples 0 --out build/crossed-$*
+
+# time-out against the longest search of the sequencer with comparator stand-ins, three corners side by side
+review-timeout: netlists
+	@for corner in tt ss_cold ff_hot; do \
+	  $(RECORD) review/timeout_$$corner.txt signoff sim review/review.toml sequencer --corner $$corner --out build/review-timeout-$$corner & \
+	done; wait
+	@cat review/timeout_tt.txt review/timeout_ss_cold.txt review/timeout_ff_hot.txt > review/timeout.txt
+	@rm review/timeout_tt.txt review/timeout_ss_cold.txt review/timeout_ff_hot.txt
+	@cat review/timeout.txt
