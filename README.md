@@ -60,7 +60,7 @@ runs one bench of `signoff/phebe.toml` at one corner. The ramp figures come from
 chain gained its eighteenth cell; in those ramps no conversion reached the time-out, since the longest search ends
 before it at every corner. The sign-off run of `.ci/run` on the same design with the eighteenth cell read, at tt,
 0 / 0 missing codes and 27 / 8 fall-backs; at ss_cold 0 / 1 missing and 37 / 27 fall-backs; at ff_hot 0 and 0; and
-transition errors of 2.91 / 1.53 LSB at tt (schematic). The dither moves from run to run of the design, so the two
+transition errors of 2.91 / 1.53 LSB at tt (schematic). The extra chain cell alone moved where the dither falls, so the two
 sets of figures differ.
 
 | Figure | Result | Limit | Run |
