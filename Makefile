@@ -57,7 +57,7 @@ review-r4: netlists
 	@cat review/r4_*.txt > review/r4.txt; rm review/r4_*.txt; cat review/r4.txt
 
 review-r7: netlists
-	@$(RECORD) review/r7_ramp.txt signoff sim signoff/phebe.toml ramp --corner tt --at fs_vpp=1.6
+	@$(RECORD) review/r7_ramp.txt signoff sim signoff/phebe.toml ramp --corner tt --at fclk=50e6 --at fs_vpp=1.6
 	@$(RECORD) review/r7_decision.txt signoff sim signoff/phebe.toml decision --corner ss_cold
 	@$(RECORD) review/r7_cal.txt signoff sim signoff/phebe.toml cal --corner tt
 	@cat review/r7_ramp.txt review/r7_decision.txt review/r7_cal.txt > review/r7.txt; rm review/r7_*.txt; cat review/r7.txt

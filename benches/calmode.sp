@@ -41,7 +41,9 @@ xadc vdd 0 vref vip vin vcm clk rng cal
 + ts8 vdd vdd vdd vdd ts7 vdd vdd vdd vdd ts6 vdd vdd vdd vdd ts5 vdd vdd vdd vdd ts4 vdd vdd vdd vdd ts3 vdd vdd vdd vdd ts2 vdd vdd vdd vdd ts1 vdd vdd vdd vdd ts0 vdd vdd vdd vdd
 + dout4 dout3 dout2 dout1 dout0 done dec8 dec7 dec6 dec5 dec4 dec3 dec2 dec1 dec0 dec_valid phebe_adc
 
-.option klu
+* Time steps: at the default trtol the latches regenerate in two or three steps and the decision follows the
+* truncation error, not the inputs; trtol=3 resolves them (trtol=1 and a 25 ps step give the same codes).
+.option klu trtol=3
 .save v(half) v(clk) v(done) v(dec_valid) v(dec0) v(ts0) v(dec1) v(ts1) v(dec2) v(ts2) v(dec3) v(ts3) v(dec4) v(ts4) v(dec5) v(ts5) v(dec6) v(ts6) v(dec7) v(ts7) v(dec8) v(ts8)
 .tran 0.5n {tfirst + 9*period}
 .control

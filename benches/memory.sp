@@ -38,7 +38,9 @@ xadc vdd 0 vref vip vin vcm clk rng cal
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + dout4 dout3 dout2 dout1 dout0 done dec8 dec7 dec6 dec5 dec4 dec3 dec2 dec1 dec0 dec_valid phebe_adc
 
-.option klu
+* Time steps: at the default trtol the latches regenerate in two or three steps and the decision follows the
+* truncation error, not the inputs; trtol=3 resolves them (trtol=1 and a 25 ps step give the same codes).
+.option klu trtol=3
 .save v(xadc.ck8) v(xadc.xstage5.xhi.cip) v(xadc.xstage5.xhi.cin) v(xadc.xstage5.xhi.crp) v(xadc.xstage5.xhi.crn)
 .tran 0.1n {tstop}
 .control

@@ -24,9 +24,10 @@ changed, and the run or test that covers it. Runs are make targets whose results
        typical). An undecided stage reads folded bit 1 (B1 = 1 for stage 1) and every later folded bit 0, which is
        the code next to its threshold.
      - ``make review-r1``: the converter at ss_cold with inputs placed on each stage's threshold by bisection.
-       Not recorded on the second cut: it costs about one ramp at ss_cold and did not fit beside the corner ramps
-       here. The ramp at ss_cold gives the longest search (below), and ``make review-timeout`` the time-out
-       (C5). Pending row project:review:R1.
+       No result on the second cut: ngspice's ``compose`` read the deck's negative thresholds as differences, so
+       the list held two values; the deck is mended and its run is not yet recorded. The ramp at ss_cold gives the
+       longest search (10.9 ns, signoff run), and ``make review-timeout`` the time-out (C5). Pending row
+       project:review:R1.
    * - R2
      - With cal = 1 and B1 = 0 the signal pairs of stages 3 to 5 connected crossed and saw twice the threshold,
        far beyond the trim range.
@@ -35,11 +36,9 @@ changed, and the run or test that covers it. Runs are make targets whose results
      - ``make review-r2r3``: the converter in calibration mode at ss_cold (``benches/calmode.sp``) with trims at full
        magnitude, each comparator's sign set by one bit of its index and then inverted, so every dec bit must follow
        its own trim, including those of stages 3 to 5 whose fold follows B1 in normal mode. The cal bench checks one
-       stage's fold held crossed under cal. ``review/r2r3.txt`` on the second cut: 5 of 72 dec bits wrong at ss_cold
-       (stage 1 in four of eight conversions, comparator 3 in one), 0 timed-out and 0 lost conversions (schematic).
-       The stage 1 comparator resolves slowly against the full trim, so it carries about 14 mV of systematic offset
-       at its inputs in calibration mode at ss_cold, more than the trim; at tt the same bench has no wrong bit
-       (row calibration_dec). Pending row project:review:R2.
+       stage's fold held crossed under cal. ``review/r2r3.txt``: 0 of 72 dec bits wrong at ss_cold, 0 timed-out and
+       0 lost conversions (schematic). An earlier record of 5 wrong bits came from the deck's time step, which let
+       the latches regenerate in two or three steps (``doc/notes/latch-time-steps.md``).
    * - R3
      - Calibrated comparators sit within a step of their trip point, so a calibration conversion through the
        binary search overran the time-out and the fallback read as a decision.
@@ -75,11 +74,14 @@ changed, and the run or test that covers it. Runs are make targets whose results
      - About 2000 BSIM4 instances over 128 conversions take at least 16 CPU minutes a ramp.
      - serious
      - Trip points by bisection only, 80 MS/s and agreement in one range, a CPU budget of 10 minutes a ramp.
-     - ``make review-r7``: CPU time of each bench. Not rerun by the target on the second cut; ``/usr/bin/time``
-       over the corner ramps gives about 37 CPU minutes a ramp at tt and ff_hot (seven ramps sharing eight cores),
-       against the budget of 20. A decision run takes under a minute, a cal run about one minute, a calmode run
-       about 4 minutes and the memory bench about 10 (schematic). The ramp's time limit in ``signoff/phebe.toml`` is
-       90 minutes until the ramp meets its budget. Pending row project:review:R7.
+     - ``make review-r7``: CPU time of each bench (the tt ramp at 50 MS/s and 1.6 Vpp, decision at ss_cold, cal at
+       tt). Not yet recorded on the second cut. In signoff run, with the latches resolved (trtol 3), a ramp took
+       about 68 CPU minutes at tt, 60 at ff_hot and more than 73 at ss_cold (seven ramps and review runs sharing
+       eight cores, CPU time read from ``ps``), against the budget of 20; the default time step took about 37 at
+       tt but did not resolve the latches (``doc/notes/latch-time-steps.md``). A decision run takes under a
+       minute, a cal run about one minute and a calmode run at ss_cold about 5 minutes (schematic). The ramp's time
+       limit in ``signoff/phebe.toml`` is 150 minutes until the ramp meets its budget. Pending row
+       project:review:R7.
    * - R8
      - A 0.26 LSB ramp step leaves each transistor transition uncertain by 0.13 LSB, so a true 0.45 LSB model
        error could pass.
@@ -199,10 +201,11 @@ changed, and the run or test that covers it. Runs are make targets whose results
      - A ramp took about 72 CPU minutes at tt.
      - serious
      - Fewer transistors: no decoding in the samplers, NMOS-only switches, four-device residue cells.
-     - A ramp still takes about 37 CPU minutes at tt (3,000 or so devices), against 20 (pending row
-       project:review:R7). ngspice's parameter expansion grows about as the 1.7th power of the number of kit
-       instances and does not depend on the schematics' junction expressions or on the low-Vt models (small decks
-       of 100 to 800 nfet_01v8 instances), so only fewer instances cut it.
+     - A ramp takes about 68 CPU minutes at tt with the latches resolved (trtol 3), against 20 (pending row
+       project:review:R7). The converter holds 2,850 transistors, 1,914 of them in the sequencer's standard cells.
+       In 16-conversion runs the parameter expansion took about 10 seconds and the time steps all the rest: about
+       270 accepted points a conversion at trtol 3 against 154 at the default. Fewer sequencer transistors are the
+       lever left.
    * - C7
      - Transfer gain of 1.08 and codes up to 2 LSB off at tt.
      - serious
@@ -213,8 +216,10 @@ changed, and the run or test that covers it. Runs are make targets whose results
      - Cause measured with ``review/review.toml`` bench transfer_gain on the first converter at tt: line pairs 2.5 to
        4.8 % short after ten conversions. On the second cut a twelve-input run at tt shows the stage 5 line pair 2 to
        4 % short while converting. The ramps print transition_error_lsb, held by the project's row
-       transition_accuracy at 0.3 LSB: 2.00 / 1.69 LSB at tt (0.8 / 1.6 Vpp), where the codes also dither by one
-       step around many transitions, and 0.79 / 0.43 LSB at ff_hot (schematic). Pending row transition_accuracy.
+       transition_accuracy at 0.3 LSB: 0.449 / 0.488 LSB at tt (0.8 / 1.6 Vpp), 0.606 / 0.425 LSB at ff_hot and
+       0.425 LSB at ss_cold in the 0.8 Vpp range (signoff run, schematic). Stage 4 and 5 inputs read 5 to 20 mV
+       above their ideal values in a 16-conversion run, growing over the first conversions. Pending row
+       transition_accuracy.
    * - C8
      - The first trim step read 2.06 to 2.64 mV over the corners.
      - minor

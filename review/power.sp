@@ -45,7 +45,9 @@ cd2 dout2 0 10f
 cd1 dout1 0 10f
 cd0 dout0 0 10f
 
-.option klu
+* Time steps: at the default trtol the latches regenerate in two or three steps and the decision follows the
+* truncation error, not the inputs; trtol=3 resolves them (trtol=1 and a 25 ps step give the same codes).
+.option klu trtol=3
 .save i(vvdd) i(vvref) i(vladder) i(vslices) i(vresidue) i(vsampling) i(vselects) i(vfiring) i(vlogic) i(vtimeout)
 .tran 0.1n {tstop}
 

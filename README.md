@@ -56,48 +56,48 @@ waited; a chain of plain delay cells started by stage 1's firing ends a search t
 Every figure below comes from the schematic (xschem leaf cells with junction areas and estimated wire loads, SPICE
 levels above, sky130_fd_sc_hd cells for the logic), simulated in ngspice with the kit's models; nothing is drawn or
 extracted yet, and there is no behavioural model yet. The run that made each figure is named beside it; `signoff sim`
-runs one bench of `signoff/phebe.toml` at one corner. The ramp figures come from runs made just before the time-out
-chain gained its eighteenth cell; in those ramps no conversion reached the time-out, since the longest search ends
-before it at every corner. The sign-off run of `.ci/run` on the same design with the eighteenth cell read, at tt,
-0 / 0 missing codes and 27 / 8 fall-backs; at ss_cold 0 / 1 missing and 37 / 27 fall-backs; at ff_hot 0 and 0; and
-transition errors of 2.91 / 1.53 LSB at tt (schematic). The extra chain cell alone moved where the dither falls, so the two
-sets of figures differ.
+runs one bench of `signoff/phebe.toml` at one corner, and "signoff run" is `signoff run signoff/phebe.toml` on the
+tree as committed. The converter decks set trtol=3: at ngspice's default the comparator latches regenerated in two
+or three time steps and the decisions followed the truncation error, which made the codes dither at tt and ss_cold
+(`doc/notes/latch-time-steps.md`).
 
 | Figure | Result | Limit | Run |
 |---|---|---|---|
-| Missing codes, 128-sample ramp, tt, 0.8 / 1.6 Vpp | 0 / 0 | 0 | `signoff sim signoff/phebe.toml ramp --corner tt` |
-| Samples whose code falls below the previous one, tt, 0.8 / 1.6 Vpp | 26 / 14 (missed) | 0 | same run |
-| Missing codes, ff_hot, 0.8 / 1.6 Vpp | 0 / 0 | 0 | `signoff sim ... ramp --corner ff_hot` |
+| Missing codes, 128-sample ramp, tt, 0.8 / 1.6 Vpp | 0 / 0 | 0 | signoff run, ramp |
+| Samples whose code falls below the previous one, tt, 0.8 / 1.6 Vpp | 0 / 0 | 0 | same run |
+| Missing codes, ff_hot, 0.8 / 1.6 Vpp | 0 / 0 | 0 | same run |
 | Code fall-backs, ff_hot, 0.8 / 1.6 Vpp | 0 / 0 | 0 | same run |
-| Missing codes, ss_cold, 0.8 / 1.6 Vpp | 2 / 0 (missed in 0.8 Vpp) | 0 | `signoff sim ... ramp --corner ss_cold` |
-| Code fall-backs, ss_cold, 0.8 / 1.6 Vpp | 42 / 39 (missed) | 0 | same run |
-| Largest transition error on the ramp, tt, 0.8 / 1.6 Vpp | 2.00 / 1.69 LSB (missed) | 0.3 LSB | ramp at tt |
-| Same, ff_hot | 0.79 / 0.43 LSB | | ramp at ff_hot |
-| Power, tt, 1.8 V, 27 C, 50 MS/s, 1.6 Vpp | 1.12 mW (missed) | 1.0 mW | ramp at tt |
-| Power by block, tt, 1.6 Vpp: ladder (vref) / sampling drive / comparators / logic / clocks / selects / time-out | 253 / 493 / 109 / 99 / 95 / 33 / 33 uW, 1114 uW in all | | `make review-power` |
-| Longest search, sampling edge to done, tt / ss_cold / ff_hot | 7.9 / 11.3 / 6.9 ns | | ramp runs |
-| Decision time at 5 mV from the trip point, ss_cold | 0.55 ns | 1.6 ns | `signoff sim ... decision --corner ss_cold` |
+| Missing codes and fall-backs, ss_cold, 0.8 Vpp | 0 and 0 | 0 | same run |
+| Same, ss_cold, 1.6 Vpp | not recorded: the run passed its 90-minute limit, now 150 | 0 | same run |
+| Largest transition error on the ramp, tt, 0.8 / 1.6 Vpp | 0.449 / 0.488 LSB (missed) | 0.3 LSB | same run |
+| Same, ff_hot, 0.8 / 1.6 Vpp | 0.606 / 0.425 LSB | | same run |
+| Same, ss_cold, 0.8 Vpp | 0.425 LSB | | same run |
+| Power, tt, 1.8 V, 27 C, 50 MS/s, 1.6 Vpp | 1.115 mW (missed) | 1.0 mW | same run |
+| Power by block, tt, 1.6 Vpp: ladder (vref) / sampling drive / comparators / logic / clocks / selects / time-out | 253 / 493 / 109 / 99 / 95 / 33 / 33 uW, 1114 uW in all | | `make review-power` (default time step) |
+| Longest search, sampling edge to done, tt / ss_cold / ff_hot | 7.8 / 10.9 / 6.8 ns | | signoff run, ramp |
+| 80 MS/s, tt, 0.8 Vpp: missing codes / fall-backs (stretch) | 0 / 0 | 0 | same run |
+| Range pin: codes off 1 and 30 at 0.9 of full scale, tt, 1.6 Vpp | 0 | 0 | signoff run, range |
+| Decision time at 5 mV from the trip point, ss_cold | 0.55 ns | 1.6 ns | signoff run, decision |
 | Charge-sharing gain, signal / residue / threshold, tt | 0.585 / 0.586 / 0.586 | at least 0.5, equal | `make review-r9` |
 | Sampler tracking time constant, worst of 0.4 V to 1.4 V, ss_cold / tt | 147 / 97 ps | 150 ps | `signoff sim review/review.toml tracking` |
-| Trip shift at 30/31 after a burst at 15/16 against one at mid-scale, tt, 0.8 Vpp | 2.90 mV (missed) | 0.5 mV | `signoff sim ... memory --corner tt` |
+| Trip shift at 30/31 after a burst at 15/16 against one at mid-scale, tt, 0.8 Vpp | 2.31 mV (missed) | 0.5 mV | signoff run, memory |
 | Untrimmed offset of one stage, no mismatch, at the stage-3 threshold, tt / ss_cold / ff_hot | 2.75 / 10.59 / 0.23 mV | reported | `make review-r4` |
 | Same, at zero threshold | 2.14 / 1.82 / 1.99 mV | | same run |
 | Difference of the two | 0.61 / 8.78 / 2.22 mV (missed) | 0.3 mV | same run |
 | First trim step, tt / ss_cold / ff_hot | 1.87 / 2.00 / 1.84 mV | at most 2.0 mV | same run |
 | Average of 15 trim steps, and 15 steps | 1.69 / 1.73 / 1.72 mV, 25.4 / 25.9 / 25.8 mV | about 1.8 mV, about 27 mV | same run |
 | Untrimmed offset, 60 comparators of 30 fixed-seed mismatch samples, tt | sigma 6.34 mV, mean -1.07 mV, largest 18.4 mV | sigma under 7.5 mV | `make review-offset` |
-| Calibration mode, dec bits not following their trims / timed-out conversions, tt | 0 / 0 | 0 | `signoff sim ... calmode --corner tt` |
-| Same at ss_cold | 5 of 72 / 0 (missed) | 0 | `make review-r2r3` |
+| Untrimmed offset, 8 samples at each of three corners | 1.41 to 15.98 mV | reported | signoff run, cal |
+| Calibration mode, dec bits not following their trims / timed-out conversions, tt | 0 / 0 | 0 | signoff run, calmode |
+| Same at ss_cold | 0 of 72 / 0 | 0 | `make review-r2r3` |
 | Time-out over the longest search with comparator stand-ins, tt / ss_cold / ff_hot | 1.26 / 1.25 / 1.24 (ff_hot 0.01 under) | 1.25 to 1.3 | `make review-timeout` |
-| 80 MS/s, tt, 0.8 Vpp: missing codes / fall-backs (stretch) | 0 / 24 | 0 | ramp at tt |
-| CPU time of one ramp, tt / ss_cold | about 37 / 49 minutes (seven ramps sharing eight cores) | 20 minutes at tt | `/usr/bin/time` over the ramp runs |
+| CPU time of one ramp, tt / ff_hot / ss_cold | about 68 / 60 / over 73 minutes (seven ramps and review runs sharing eight cores) | 20 minutes at tt | signoff run, CPU time read from `ps` |
 | Block benches at five crossed corners | see `review/crossed.md` | | `make review-crossed` |
 
 The ramps at tt are plotted in `doc/plots/ramp_tt_0v8.png` and `doc/plots/ramp_tt_1v6.png`, made by
-`benches/ramp_plot.py` from the ramp runs at tt (schematic). At tt the codes dither by one step, sometimes two, for
-a few samples around many transitions, which the fall-back count shows; at ff_hot the same ramps are clean. A run
-of sixteen conversions at tt showed stages 4 and 5 firing while the residue on their bottom plates was still a few
-millivolts from its line.
+`benches/ramp_plot.py` from the tt ramps of signoff run (schematic). A 16-conversion run of the ramp's first samples with each comparator's inputs read at its clock puts the steady
+error that remains at stages 4 and 5: their inputs read 5 to 10 mV (0.8 Vpp) and up to 20 mV (1.6 Vpp) above the
+ideal, which moves transitions by up to half an LSB without reversing the codes.
 
 Rows that are not met, and parts not yet built (the calibration controller, the model, the drawn stage), stand in
 `signoff/pending` with their reasons.

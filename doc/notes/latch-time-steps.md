@@ -1,0 +1,34 @@
+# Codes dithering at tt: latches not resolved by the time step
+
+On the second cut the tt ramps (schematic) fell back 26 and 14 times in the 0.8 and 1.6 Vpp ranges, by one code and
+sometimes two, and the ss_cold ramps 42 and 39 times, while ff_hot was clean.
+
+A 16-conversion run of the ramp's first samples at tt, 0.8 Vpp, read each comparator's inputs at the rise of its
+clock. Five decisions went against inputs of 7 to 22 mV referred to the converter input (4 to 11 mV at the
+comparator), in both directions. In the raw file the latch went from reset to decided in two or three time points of
+0.12 to 0.18 ns: ngspice's truncation-error control at the default trtol of 7 let the regeneration pass in a few
+large steps, so the decision followed the truncation error and not the inputs. At ss_cold the same deck decided
+against inputs of up to 186 mV.
+
+| Same 16 conversions, tt, 0.8 Vpp | Time points | CPU | Codes |
+|---|---|---|---|
+| default (trtol 7, 0.5 ns largest step) | 2,464 | 5.3 min | 0 0 0 0 0 0 1 0 1 1 1 1 1 0 2 |
+| trtol 5 | 3,164 | 6.7 min | 0 0 0 0 0 0 0 0 0 1 1 1 1 2 2 |
+| trtol 3 | 4,375 | 8.6 min | same |
+| trtol 1 | 8,141 | 12.5 min | same |
+| 25 ps largest step | 13,246 | 13.3 min | same |
+| method gear | 4,507 | 8.9 min | same |
+
+With trtol 3 the codes at ss_cold, 1.6 Vpp, and at ff_hot, 0.8 Vpp, are in order over the same samples too.
+
+The calibration-mode run at ss_cold (`make review-r2r3`) had 5 of 72 dec bits wrong, put down then to a slow
+stage 1; with trtol 3 it has none. The cal bench steps at 50 ps at most and gives the same trip points at trtol 3
+as at the default; at trtol 1 its offset at ss_cold moves by 1.3 mV (10.59 to 9.32 mV), so its threshold
+disagreement at ss_cold (C3) is mostly not a time-step effect.
+
+Fix: the converter decks (ramp, range, calmode, memory, and the review decks r1 and power) set trtol=3. The decision
+and cal benches already step at 20 and 50 ps. A ramp costs about 1.4 to 1.7 times as much CPU.
+
+What remains on those decisions is a steady error: stage 4 and 5 inputs read 5 to 10 mV (0.8 Vpp) and up to 20 mV
+(1.6 Vpp) above their ideal values, growing over the first conversions, which points at the shift of the residue
+lines with use. It moves transitions, not their order.
