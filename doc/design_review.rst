@@ -23,11 +23,11 @@ changed, and the run or test that covers it. Runs are make targets whose results
      - Time-out from a cell chain started at the sampling edge (13 ns to 15 ns at ss_cold, at most 8 ns at
        typical). An undecided stage reads folded bit 1 (B1 = 1 for stage 1) and every later folded bit 0, which is
        the code next to its threshold.
-     - ``make review-r1``: the converter at ss_cold with inputs placed on each stage's threshold by bisection.
-       No result on the second cut: ngspice's ``compose`` read the deck's negative thresholds as differences, so
-       the list held two values; the deck is mended and its run is not yet recorded. The ramp at ss_cold gives the
-       longest search (10.9 ns, signoff run), and ``make review-timeout`` the time-out (C5). Pending row
-       project:review:R1.
+     - ``make review-r1``: the converter at ss_cold with inputs placed by bisection within one LSB of one
+       threshold of each stage, 13 runs. ``review/r1.txt``: every code beside its threshold, no conversion lost and
+       none timed out; trip points minus ideal thresholds -0.014 / 0.086 / -0.117 / -0.039 / 0.117 LSB for stages 1
+       to 5 (schematic, 1.6 Vpp). The run on the first record of the second cut gave no result, because ngspice's
+       ``compose`` read the deck's negative thresholds as differences; mended.
    * - R2
      - With cal = 1 and B1 = 0 the signal pairs of stages 3 to 5 connected crossed and saw twice the threshold,
        far beyond the trim range.

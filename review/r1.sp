@@ -43,8 +43,9 @@ let threshold = vector(5)
 * negative values in parentheses, or compose reads "0 -0.5" as one difference
 compose threshold values 0 (-0.5) (-0.75) 0.625 (-0.4375)
 compose below values 15 7 3 25 8
-let low = threshold - 0.125
-let high = threshold + 0.125
+* one LSB (1/16) either side, so that every input tried lies within an LSB of the threshold
+let low = threshold - 0.0625
+let high = threshold + 0.0625
 let off_threshold = 0
 let lost_conversions = 0
 let timeouts = 0
