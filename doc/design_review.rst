@@ -75,12 +75,12 @@ changed, and the run or test that covers it. Runs are make targets whose results
      - serious
      - Trip points by bisection only, 80 MS/s and agreement in one range, a CPU budget of 10 minutes a ramp.
      - ``make review-r7``: CPU time of each bench (the tt ramp at 50 MS/s and 1.6 Vpp, decision at ss_cold, cal at
-       tt). Not yet recorded on the second cut. In signoff run, with the latches resolved (trtol 3), a ramp took
-       about 68 CPU minutes at tt, 60 at ff_hot and more than 73 at ss_cold (seven ramps and review runs sharing
-       eight cores, CPU time read from ``ps``), against the budget of 20; the default time step took about 37 at
-       tt but did not resolve the latches (``doc/notes/latch-time-steps.md``). A decision run takes under a
-       minute, a cal run about one minute and a calmode run at ss_cold about 5 minutes (schematic). The ramp's time
-       limit in ``signoff/phebe.toml`` is 150 minutes until the ramp meets its budget. Pending row
+       tt with its eight mismatch samples). ``review/r7.txt``: the ramp 3,777 CPU seconds (63 minutes, half of it
+       beside a whole signoff run), decision 22 seconds, cal 400 seconds for nine runs (schematic); a nonzero exit
+       status there is a missed row (power) or a row not built yet (offset_calibrated). With the latches resolved
+       (trtol 3) a ramp costs about 1.8 times the 37 minutes of the default time step, which did not resolve them
+       (``doc/notes/latch-time-steps.md``); at ss_cold it takes about 73 minutes. The budget is 20 minutes at tt, and
+       the ramp's time limit in ``signoff/phebe.toml`` is 150 minutes until the ramp meets it. Pending row
        project:review:R7.
    * - R8
      - A 0.26 LSB ramp step leaves each transistor transition uncertain by 0.13 LSB, so a true 0.45 LSB model

@@ -92,7 +92,8 @@ or three time steps and the decisions followed the truncation error, which made 
 | Calibration mode, dec bits not following their trims / timed-out conversions, tt | 0 / 0 | 0 | signoff run, calmode |
 | Same at ss_cold | 0 of 72 / 0 | 0 | `make review-r2r3` |
 | Time-out over the longest search with comparator stand-ins, tt / ss_cold / ff_hot | 1.26 / 1.25 / 1.24 (ff_hot 0.01 under) | 1.25 to 1.3 | `make review-timeout` |
-| CPU time of one ramp, tt / ff_hot / ss_cold | about 68 / 60 / over 73 minutes (seven ramps and review runs sharing eight cores) | 20 minutes at tt | signoff run, CPU time read from `ps` |
+| CPU time of one ramp, tt / ss_cold | 63 / about 73 minutes | 20 minutes at tt | `make review-r7` (tt), signoff run (ss_cold, read from `ps`) |
+| CPU time of a decision run, ss_cold / a cal run, tt | 22 s / about 44 s | | `make review-r7` |
 | Block benches at five crossed corners | see `review/crossed.md` | | `make review-crossed` |
 
 The ramps at tt are plotted in `doc/plots/ramp_tt_0v8.png` and `doc/plots/ramp_tt_1v6.png`, made by
