@@ -56,10 +56,10 @@ waited; a chain of plain delay cells started by stage 1's firing ends a search t
 Every figure below comes from the schematic (xschem leaf cells with junction areas and estimated wire loads, SPICE
 levels above, sky130_fd_sc_hd cells for the logic), simulated in ngspice with the kit's models; nothing is drawn or
 extracted yet, and there is no behavioural model yet. The run that made each figure is named beside it; `signoff sim`
-runs one bench of `signoff/phebe.toml` at one corner, and "signoff run" is `signoff run signoff/phebe.toml` on the
-tree as committed. The converter decks set trtol=3: at ngspice's default the comparator latches regenerated in two
-or three time steps and the decisions followed the truncation error, which made the codes dither at tt and ss_cold
-(`doc/notes/latch-time-steps.md`).
+runs one bench of `signoff/phebe.toml` at one corner, and "signoff run" is `signoff run signoff/phebe.toml` as
+`.ci/run` runs it on a clean clone (89 minutes on eight cores). The converter decks set trtol=3: at ngspice's
+default the comparator latches regenerated in two or three time steps and the decisions followed the truncation
+error, which made the codes dither at tt and ss_cold (`doc/notes/latch-time-steps.md`).
 
 | Figure | Result | Limit | Run |
 |---|---|---|---|
@@ -67,14 +67,14 @@ or three time steps and the decisions followed the truncation error, which made 
 | Samples whose code falls below the previous one, tt, 0.8 / 1.6 Vpp | 0 / 0 | 0 | same run |
 | Missing codes, ff_hot, 0.8 / 1.6 Vpp | 0 / 0 | 0 | same run |
 | Code fall-backs, ff_hot, 0.8 / 1.6 Vpp | 0 / 0 | 0 | same run |
-| Missing codes and fall-backs, ss_cold, 0.8 Vpp | 0 and 0 | 0 | same run |
-| Same, ss_cold, 1.6 Vpp | not recorded: the run passed its 90-minute limit, now 150 | 0 | same run |
+| Missing codes, ss_cold, 0.8 / 1.6 Vpp | 0 / 0 | 0 | same run |
+| Code fall-backs, ss_cold, 0.8 / 1.6 Vpp | 0 / 0 | 0 | same run |
 | Largest transition error on the ramp, tt, 0.8 / 1.6 Vpp | 0.449 / 0.488 LSB (missed) | 0.3 LSB | same run |
 | Same, ff_hot, 0.8 / 1.6 Vpp | 0.606 / 0.425 LSB | | same run |
-| Same, ss_cold, 0.8 Vpp | 0.425 LSB | | same run |
+| Same, ss_cold, 0.8 / 1.6 Vpp | 0.425 / 0.465 LSB | | same run |
 | Power, tt, 1.8 V, 27 C, 50 MS/s, 1.6 Vpp | 1.115 mW (missed) | 1.0 mW | same run |
 | Power by block, tt, 1.6 Vpp: ladder (vref) / sampling drive / comparators / logic / clocks / selects / time-out | 253 / 493 / 109 / 99 / 95 / 33 / 33 uW, 1114 uW in all | | `make review-power` (default time step) |
-| Longest search, sampling edge to done, tt / ss_cold / ff_hot | 7.8 / 10.9 / 6.8 ns | | signoff run, ramp |
+| Longest search, sampling edge to done, tt / ss_cold / ff_hot | 7.8 / 11.3 / 6.8 ns | | signoff run, ramp |
 | 80 MS/s, tt, 0.8 Vpp: missing codes / fall-backs (stretch) | 0 / 0 | 0 | same run |
 | Range pin: codes off 1 and 30 at 0.9 of full scale, tt, 1.6 Vpp | 0 | 0 | signoff run, range |
 | Decision time at 5 mV from the trip point, ss_cold | 0.55 ns | 1.6 ns | signoff run, decision |
