@@ -78,7 +78,7 @@ changed, and the run or test that covers it. Runs are make targets whose results
        tt with its eight mismatch samples). ``review/r7.txt``: the ramp 3,777 CPU seconds (63 minutes, half of it
        beside a whole signoff run), decision 22 seconds, cal 400 seconds for nine runs (schematic); a nonzero exit
        status there is a missed row (power) or a row not built yet (offset_calibrated). With the latches resolved
-       (trtol 3) a ramp costs about 1.8 times the 37 minutes of the default time step, which did not resolve them
+       (trtol 3) a ramp costs about 1.7 to 1.8 times the 37 minutes of the default time step, which did not resolve them
        (``doc/notes/latch-time-steps.md``); at ss_cold it takes about 73 minutes. The budget is 20 minutes at tt, and
        the ramp's time limit in ``signoff/phebe.toml`` is 150 minutes until the ramp meets it. Pending row
        project:review:R7.
@@ -201,7 +201,7 @@ changed, and the run or test that covers it. Runs are make targets whose results
      - A ramp took about 72 CPU minutes at tt.
      - serious
      - Fewer transistors: no decoding in the samplers, NMOS-only switches, four-device residue cells.
-     - A ramp takes about 68 CPU minutes at tt with the latches resolved (trtol 3), against 20 (pending row
+     - A ramp takes 63 to 68 CPU minutes at tt with the latches resolved (trtol 3), against 20 (pending row
        project:review:R7). The converter holds 2,850 transistors, 1,914 of them in the sequencer's standard cells.
        In 16-conversion runs the parameter expansion took about 10 seconds and the time steps all the rest: about
        270 accepted points a conversion at trtol 3 against 154 at the default. Fewer sequencer transistors are the

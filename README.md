@@ -97,9 +97,10 @@ error, which made the codes dither at tt and ss_cold (`doc/notes/latch-time-step
 | Block benches at five crossed corners | see `review/crossed.md` | | `make review-crossed` |
 
 The ramps at tt are plotted in `doc/plots/ramp_tt_0v8.png` and `doc/plots/ramp_tt_1v6.png`, made by
-`benches/ramp_plot.py` from the tt ramps of signoff run (schematic). A 16-conversion run of the ramp's first samples with each comparator's inputs read at its clock puts the steady
-error that remains at stages 4 and 5: their inputs read 5 to 10 mV (0.8 Vpp) and up to 20 mV (1.6 Vpp) above the
-ideal, which moves transitions by up to half an LSB without reversing the codes.
+`benches/ramp_plot.py` from the tt ramps of signoff run (schematic). A 16-conversion run of the ramp's first
+samples (schematic, described in `doc/notes/latch-time-steps.md`), with each comparator's inputs read at its clock,
+puts the steady error that remains at stages 4 and 5: their inputs read 5 to 10 mV (0.8 Vpp) and up to 20 mV
+(1.6 Vpp) above the ideal, which moves transitions by up to half an LSB without reversing the codes.
 
 Rows that are not met, and parts not yet built (the calibration controller, the model, the drawn stage), stand in
 `signoff/pending` with their reasons.

@@ -3,14 +3,15 @@
 On the second cut the tt ramps (schematic) fell back 26 and 14 times in the 0.8 and 1.6 Vpp ranges, by one code and
 sometimes two, and the ss_cold ramps 42 and 39 times, while ff_hot was clean.
 
-A 16-conversion run of the ramp's first samples at tt, 0.8 Vpp, read each comparator's inputs at the rise of its
-clock. Five decisions went against inputs of 7 to 22 mV referred to the converter input (4 to 11 mV at the
+A 16-conversion run of the ramp's first samples at tt, 0.8 Vpp (benches/ramp.sp stopped after 16 conversions with
+every node saved, schematic, run from a scratch configuration that is not committed) read each comparator's inputs
+at the rise of its clock. Five decisions went against inputs of 7 to 22 mV referred to the converter input (4 to 11 mV at the
 comparator), in both directions. In the raw file the latch went from reset to decided in two or three time points of
 0.12 to 0.18 ns: ngspice's truncation-error control at the default trtol of 7 let the regeneration pass in a few
-large steps, so the decision followed the truncation error and not the inputs. At ss_cold the same deck decided
+large steps, so the decision followed the truncation error and not the inputs. At ss_cold, 1.6 Vpp, the same deck decided
 against inputs of up to 186 mV.
 
-| Same 16 conversions, tt, 0.8 Vpp | Time points | CPU | Codes |
+| Same 16 conversions, tt, 0.8 Vpp (15 codes registered) | Time points | CPU | Codes |
 |---|---|---|---|
 | default (trtol 7, 0.5 ns largest step) | 2,464 | 5.3 min | 0 0 0 0 0 0 1 0 1 1 1 1 1 0 2 |
 | trtol 5 | 3,164 | 6.7 min | 0 0 0 0 0 0 0 0 0 1 1 1 1 2 2 |
@@ -27,7 +28,7 @@ as at the default; at trtol 1 its offset at ss_cold moves by 1.3 mV (10.59 to 9.
 disagreement at ss_cold (C3) is mostly not a time-step effect.
 
 Fix: the converter decks (ramp, range, calmode, memory, and the review decks r1 and power) set trtol=3. The decision
-and cal benches already step at 20 and 50 ps. A ramp costs about 1.4 to 1.7 times as much CPU.
+and cal benches already step at 20 and 50 ps. A whole ramp costs about 1.7 to 1.8 times as much CPU (63 minutes at tt, `make review-r7`).
 
 What remains on those decisions is a steady error: stage 4 and 5 inputs read 5 to 10 mV (0.8 Vpp) and up to 20 mV
 (1.6 Vpp) above their ideal values, growing over the first conversions, which points at the shift of the residue
