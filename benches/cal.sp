@@ -53,21 +53,21 @@ vin insrc 0 0.9
 rip ipsrc vip 50
 rin insrc vin 50
 
-* phases: sampling edge at 2 ns, residue at 3.1 ns, both comparators clocked at 5.6 ns
+* phases: sampling edge at 2 ns, residue at 3.6 ns, both comparators clocked at 6.1 ns
 * The clock waits 2.5 ns for the residue, since at ss_cold the residue switch still leaves the bottom plates about
 * 3 mV short of a 200 mV step 1.5 ns after it is told to close, which would read as offset.
 vtop topsrc 0 pwl(0 {vdd} 2n {vdd} 2.1n 0)
-vtrk trksrc 0 pwl(0 {vdd} 2.15n {vdd} 2.25n 0)
-vhold holdsrc 0 pwl(0 0 2.3n 0 2.4n {vdd})
-vvcmon vcmsrc 0 pwl(0 0 2.3n 0 2.4n {vdd} 3n {vdd} 3.1n {vdd*(1 - residue_on)})
-vres ressrc 0 pwl(0 0 3.1n 0 3.2n {vdd*residue_on})
-vck cksrc 0 pwl(0 0 5.6n 0 5.7n {vdd})
+vvcmon vcmsrc 0 pwl(0 0 2n 0 2.1n {vdd} 3.5n {vdd} 3.6n {vdd*(1 - residue_on)})
+vres ressrc 0 pwl(0 0 3.6n 0 3.7n {vdd*residue_on})
+vck cksrc 0 pwl(0 0 6.1n 0 6.2n {vdd})
 vcal cal 0 {calv}
 vb1 b1 0 0
 xbtop topsrc 0 0 vdd vdd top sky130_fd_sc_hd__buf_4
-xbtrk trksrc 0 0 vdd vdd trk sky130_fd_sc_hd__buf_4
-xbhold holdsrc 0 0 vdd vdd hold sky130_fd_sc_hd__buf_4
-xbvcm vcmsrc 0 0 vdd vdd vcm_on sky130_fd_sc_hd__buf_2
+* tracking ends from the top net itself, as in phebe_sequencer
+* At ss_cold top falls slowly under its switches, and a tracking edge of its own opened the threshold pair first.
+xtopb top 0 0 vdd vdd topb sky130_fd_sc_hd__inv_2
+xbtrk topb 0 0 vdd vdd trk sky130_fd_sc_hd__inv_4
+xbvcm hold vcmsrc 0 0 vdd vdd vcm_on sky130_fd_sc_hd__and2_2
 xbres ressrc 0 0 vdd vdd pos sky130_fd_sc_hd__buf_2
 xires ressrc 0 0 vdd vdd posb sky130_fd_sc_hd__inv_2
 xbck1 cksrc 0 0 vdd vdd cklo sky130_fd_sc_hd__buf_2
@@ -89,6 +89,10 @@ xdcrossed crossed_gate 0 0 vdd vdd crossed sky130_fd_sc_hd__buf_4
 xgthr trk 0 0 vdd vdd thr_trk sky130_fd_sc_hd__buf_2
 xgthrb trk 0 0 vdd vdd thr_trkb sky130_fd_sc_hd__inv_2
 xgfold hold 0 0 vdd vdd thr_fold sky130_fd_sc_hd__buf_4
+
+* hold once the P gates of the tracking switches are high, as in phebe_sequencer
+xholdb thr_trkb sig_trkb cal_trkb 0 0 vdd vdd holdb sky130_fd_sc_hd__nand3_1
+xbhold holdb 0 0 vdd vdd hold sky130_fd_sc_hd__inv_4
 
 * trim pins, static
 vlots lots 0 0
@@ -114,9 +118,8 @@ xhi hip_out hin_out 0 0 vdd vdd hidone sky130_fd_sc_hd__or2_1
 
 .option klu
 .save v(half) v(lop_out) v(lon_out) v(hip_out) v(hin_out) v(top)
-.save v(xstage.xlo.xsampler.thr_bottom_p) v(xstage.xlo.xsampler.thr_bottom_n)
-.save v(xstage.xhi.xsampler.thr_bottom_p) v(xstage.xhi.xsampler.thr_bottom_n)
-.tran 0.05n 7.5n
+.save v(tp) v(tn)
+.tran 0.05n 8n
 .control
 * passes: untrimmed, trim 1, trim 15, all at the stage's threshold, then untrimmed at zero threshold
 let trip_lo = 0*vector(4)
@@ -189,7 +192,7 @@ while pass < 4
     alter vlon dc = $&b
     alter vhip dc = $&c
     alter vhin dc = $&d
-    tran 0.05n 7.5n
+    tran 0.05n 8n
     let n = length(v(lop_out))
     let lo_above = v(lop_out)[n-1] gt v(half)[0]
     let lo_below = v(lon_out)[n-1] gt v(half)[0]
@@ -216,16 +219,17 @@ while pass < 4
     else
       let hi_low = hi_mid
     end
-* each slice's threshold as its own bottom plates hold it when top starts to fall. Do not wait for half supply:
-* at ss_cold the tracking switches are already opening then and kick the bottom plates by about 90 mV.
+* threshold as the line pair gives it when top starts to fall
+* The bottom plates are no measure: at ss_cold they swing by 20 mV while top falls, and where a read lands on that
+* edge depends on the time step. What they carry into the sample counts as offset here.
     if m = 0
       let sampled = vecmin(time + 1e-6*(v(top) gt 1.6*v(half)[0]))
       let index = 0
       while time[index] lt sampled
         let index = index + 1
       end
-      let threshold_lo = v(xstage.xlo.xsampler.thr_bottom_p)[index] - v(xstage.xlo.xsampler.thr_bottom_n)[index]
-      let threshold_hi = v(xstage.xhi.xsampler.thr_bottom_p)[index] - v(xstage.xhi.xsampler.thr_bottom_n)[index]
+      let threshold_lo = v(tp)[index] - v(tn)[index]
+      let threshold_hi = threshold_lo
     end
     let round = round + 1
   end
@@ -260,7 +264,7 @@ let fold_errors = 0
 foreach sign 0 1.8
   alter vlots dc = $sign
   alter vhits dc = $sign
-  tran 0.05n 7.5n
+  tran 0.05n 8n
   let n = length(v(lop_out))
   let expected = $sign lt 0.9
   let lo_above = v(lop_out)[n-1] gt v(half)[0]

@@ -26,7 +26,40 @@ At ss_cold two bench faults came first.
 - The comparators were clocked 1.5 ns after the residue edge, when the bottom plates were still about 3 mV short of
   a 200 mV step at ss_cold. The clock now waits 2.5 ns.
 
-The threshold read at ss_cold is still 207.8 mV against 200 mV at the source, so the threshold pair's tracking
-switches open before its top-plate switches under the bench's stand-in phases. The sampling order (top plates
-first) is then lost at ss_cold. Fix: a later tracking edge, or a stronger top driver, in the bench's phase cells and
-in phebe_sequencer. Not yet done.
+## Threshold read and phases
+
+The bench then read 207.8 mV against 200 mV at ss_cold. Its tracking edge came from a source of its own, 0.15 ns
+after top's, and hold and the vcm switches from two more. The tracking and hold edges now follow the top net through
+gates, as phebe_sequencer builds them: tracking ends two inverters after top falls, and hold waits for the P gates of
+every tracking switch. With those phases the plates still moved, because they are no measure of the threshold at
+ss_cold. While top falls over about 0.4 ns, the top-plate switches couple a common-mode step into the top plates,
+and the threshold pair's bottom plates, tracking through transmission gates of unequal strength at 1.0 V and 0.8 V,
+recover at different rates. Their difference went from 200.0 mV to 221.8 mV in a run that saved them, and the
+bench's read landed somewhere on that edge depending on the time step (212.4 mV in one run, 190.2 mV with a wider
+threshold NMOS). Only the plates' value when the top-plate switches open enters the sample, and that was within
+about 1 mV of the line.
+
+The bench now takes the threshold from the line pair (tp, tn) when top starts to fall, so whatever the plates carry
+into the sample counts as offset. `make review-r4` (schematic, nominal devices):
+
+| Corner | Offset at the threshold | Offset at zero threshold | Difference | Before |
+|---|---|---|---|---|
+| tt | -2.95 mV | -2.14 mV | 0.82 mV | 0.61 mV |
+| ss_cold | -0.60 mV | -1.82 mV | 1.22 mV | 8.78 mV |
+| ff_hot | -0.17 mV | -1.99 mV | 1.83 mV | 2.22 mV |
+
+The ss_cold offset at the stage's threshold falls from 10.6 mV to 0.6 mV with it. The remaining difference is the
+kick of the paragraph above, still over the 0.3 mV line at every corner.
+
+## Residue NMOS width
+
+A wider residue NMOS moves the balance of `residue-switch-balance.md`. Cal bench runs from a scratch copy of the
+netlists with only the NMOS of phebe_residue changed (schematic, nominal devices), difference between the two offsets:
+
+| Residue NMOS | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 4 um (as built) | 0.82 mV | 1.22 mV | 1.83 mV |
+| 8 um | 2.91 mV | 0.89 mV | 0.19 mV |
+| 12 um | 4.07 mV | 0.11 mV | 0.77 mV |
+
+No width holds all three corners under 0.3 mV; the cell keeps 4 um, which is balanced in on-resistance.
