@@ -70,8 +70,11 @@ xbtrk topb 0 0 vdd vdd trk sky130_fd_sc_hd__inv_4
 xbvcm hold vcmsrc 0 0 vdd vdd vcm_on sky130_fd_sc_hd__and2_2
 xbres ressrc 0 0 vdd vdd pos sky130_fd_sc_hd__buf_2
 xires ressrc 0 0 vdd vdd posb sky130_fd_sc_hd__inv_2
-xbck1 cksrc 0 0 vdd vdd cklo sky130_fd_sc_hd__buf_2
-xbck2 cksrc 0 0 vdd vdd ckhi sky130_fd_sc_hd__buf_2
+* clock drivers of the sequencer's strength
+* A buf_2 took 0.8 ns to lift the comparator clock at ss_cold, and a comparator 0.3 mV from its trip was still
+* undecided at the end of the run, which the search took for the trip itself.
+xbck1 cksrc 0 0 vdd vdd cklo sky130_fd_sc_hd__buf_4
+xbck2 cksrc 0 0 vdd vdd ckhi sky130_fd_sc_hd__buf_4
 
 * stand-in for the sequencer's gating: tracking by cal, and the fold forced straight by cal, each net buffered
 xgsig cal trk 0 0 vdd vdd sig_gate sky130_fd_sc_hd__and2b_1
@@ -119,7 +122,7 @@ xhi hip_out hin_out 0 0 vdd vdd hidone sky130_fd_sc_hd__or2_1
 .option klu
 .save v(half) v(lop_out) v(lon_out) v(hip_out) v(hin_out) v(top)
 .save v(tp) v(tn)
-.tran 0.05n 8n
+.tran 0.05n 9n
 .control
 * passes: untrimmed, trim 1, trim 15, all at the stage's threshold, then untrimmed at zero threshold
 let trip_lo = 0*vector(4)
@@ -192,7 +195,7 @@ while pass < 4
     alter vlon dc = $&b
     alter vhip dc = $&c
     alter vhin dc = $&d
-    tran 0.05n 8n
+    tran 0.05n 9n
     let n = length(v(lop_out))
     let lo_above = v(lop_out)[n-1] gt v(half)[0]
     let lo_below = v(lon_out)[n-1] gt v(half)[0]
@@ -264,7 +267,7 @@ let fold_errors = 0
 foreach sign 0 1.8
   alter vlots dc = $sign
   alter vhits dc = $sign
-  tran 0.05n 8n
+  tran 0.05n 9n
   let n = length(v(lop_out))
   let expected = $sign lt 0.9
   let lo_above = v(lop_out)[n-1] gt v(half)[0]
