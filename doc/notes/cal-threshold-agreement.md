@@ -40,21 +40,36 @@ threshold NMOS). Only the plates' value when the top-plate switches open enters 
 about 1 mV of the line.
 
 The bench now takes the threshold from the line pair (tp, tn) when top starts to fall, so whatever the plates carry
-into the sample counts as offset. `make review-r4` (schematic, nominal devices):
+into the sample counts as offset.
 
-| Corner | Offset at the threshold | Offset at zero threshold | Difference | Before |
-|---|---|---|---|---|
-| tt | -2.95 mV | -2.14 mV | 0.82 mV | 0.61 mV |
-| ss_cold | -0.60 mV | -1.82 mV | 1.22 mV | 8.78 mV |
-| ff_hot | -0.17 mV | -1.99 mV | 1.83 mV | 2.22 mV |
+## Clock edge and dead zone
 
-The ss_cold offset at the stage's threshold falls from 10.6 mV to 0.6 mV with it. The remaining difference is the
-kick of the paragraph above, still over the 0.3 mV line at every corner.
+At ss_cold the bench's buf_2 clock drivers took 0.8 ns to lift the comparator clock, and a comparator within about
+0.3 mV of its trip was still undecided when the run ended, both outputs high. The search takes an undecided end for
+the trip itself, so the trip moved by up to 0.3 mV and the first trim step read exactly 2.0 or 2.4 mV. The clocks
+now come from buf_4 cells, as strong as the sequencer's or2_4 and o31a_4, and runs last 9 ns. A comparator within
+about 0.3 mV of its trip at ss_cold still ends balanced: its input pair has discharged both integrating nodes before
+the latch builds up the difference, and a noiseless simulation keeps the latch at its balance point. In silicon, noise
+decides it within a few time constants, so this is a dead zone of the measurement of about 0.3 mV, not a lost
+decision. The edge rate also moves the offsets by 1 to 3 mV, since the kick of the input pair follows it.
+
+`make review-r4` (schematic, nominal devices):
+
+| Corner | Offset at the threshold | Offset at zero threshold | Difference | Before | First trim step |
+|---|---|---|---|---|---|
+| tt | -2.46 mV | -1.18 mV | 1.27 mV | 0.61 mV | 1.95 mV |
+| ss_cold | 1.48 mV | 1.25 mV | 0.23 mV | 8.78 mV | 2.10 mV |
+| ff_hot | -0.94 mV | -1.45 mV | 0.52 mV | 2.22 mV | 1.90 mV |
+
+The ss_cold offset at the stage's threshold falls from 10.6 mV to 1.5 mV. The remaining difference at tt and ff_hot is
+the input pair's kick through the residue switches (`comparator-kickback.md`), over the 0.3 mV line. The first trim step is now over 2.0 mV at ss_cold with
+nominal devices, and the step at ss_cold has the 0.3 mV dead zone on each of its two trips.
 
 ## Residue NMOS width
 
 A wider residue NMOS moves the balance of `residue-switch-balance.md`. Cal bench runs from a scratch copy of the
-netlists with only the NMOS of phebe_residue changed (schematic, nominal devices), difference between the two offsets:
+netlists with only the NMOS of phebe_residue changed, before the clock change (schematic, nominal devices),
+difference between the two offsets:
 
 | Residue NMOS | tt | ss_cold | ff_hot |
 |---|---|---|---|
