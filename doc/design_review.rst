@@ -53,9 +53,11 @@ changed, and the run or test that covers it. Runs are make targets whose results
      - Binary-weighted trim capacitors on the reference inputs, far plates stepped by a fixed ladder voltage,
        equal dummies on the signal inputs. The sampling capacitors are made of the same unit as the trim.
      - ``make review-r4``: trim step and range from the cal bench at every corner, nominal devices.
-       ``review/r4.txt``: first step 1.87 / 2.00 / 1.84 mV, average of 15 steps 1.69 / 1.73 / 1.72 mV, 15 steps
-       25.4 / 25.9 / 25.8 mV at tt / ss_cold / ff_hot (schematic). The step holds within 9 % over the corners, but
-       the first step is larger than the average and reaches the 2.0 mV limit at ss_cold.
+       ``review/r4.txt``: first step 1.95 / 2.10 / 1.90 mV, average of 15 steps 1.69 / 1.66 / 1.70 mV, 15 steps
+       25.3 / 24.9 / 25.5 mV at tt / ss_cold / ff_hot (schematic, cal bench with x4 clock drivers). The average
+       holds within 3 % over the corners, but the first step is larger than the average and passes the 2.0 mV
+       limit at ss_cold, where each trip also carries the 0.3 mV dead zone of a noiseless comparator
+       (``doc/notes/cal-threshold-agreement.md``).
    * - R5
      - One decision a reading with 1.5 mV rms noise reads the wrong sign 5.9 % of the time, and the count runs
        away to 15.
@@ -175,10 +177,13 @@ changed, and the run or test that covers it. Runs are make targets whose results
      - Residues from decoupled sources like the stage copies, through phebe_residue cells; threshold read at the
        sampling instant; offset at zero threshold compared with the offset at the stage's threshold.
      - ``make review-r4``: the cal bench finds the untrimmed trip at the stage-3 threshold and at zero threshold in
-       one run, nominal devices. ``review/r4.txt`` on the second cut: the two offsets differ by 0.61 / 8.78 /
-       2.22 mV at tt / ss_cold / ff_hot against 0.3 mV, so the finding stands (``doc/notes/cal-threshold-agreement.md``,
-       pending row project:review:C3). Equal on-resistance in the residue switches
-       (``doc/notes/residue-switch-balance.md``) took the tt figure from 1.00 mV to 0.61 mV.
+       one run, nominal devices. Its tracking and hold edges now follow top through gates as in phebe_sequencer,
+       its comparator clocks come from x4 buffers, and the threshold is read from the line pair, since the bottom
+       plates swing by 20 mV while top falls at ss_cold. ``review/r4.txt`` (schematic): the two offsets differ by
+       1.27 / 0.23 / 0.52 mV at tt / ss_cold / ff_hot against 0.3 mV (8.78 mV at ss_cold before), so the finding
+       stands at tt and ff_hot (``doc/notes/cal-threshold-agreement.md``, pending row project:review:C3). Attempts on
+       record: equal on-resistance in the residue switches (``doc/notes/residue-switch-balance.md``, tt from 1.00 to
+       0.61 mV on the old bench), and residue NMOS of 8 and 12 um, which traded tt against ss_cold and ff_hot.
    * - C4
      - The charge-sharing gain was 0.34, so the comparator's offset reached the input three times larger.
      - serious
@@ -226,8 +231,8 @@ changed, and the run or test that covers it. Runs are make targets whose results
      - See C11. The cal bench prints each comparator's step.
      - The cal bench prints trim_step_lo_mv and trim_step_hi_mv (first step), trim_average_lo_mv and
        trim_average_hi_mv, the larger of all four as trim_step_mv, and trim_range_mv. ``review/r4.txt``: first
-       step 1.87 / 2.00 / 1.84 mV at tt / ss_cold / ff_hot, average 1.69 to 1.73 mV, under the 1.8 mV aim with a
-       unit of one Cs cell in 75. No row holds the step yet, since the nominal first step already sits at the
+       step 1.95 / 2.10 / 1.90 mV at tt / ss_cold / ff_hot, average 1.66 to 1.70 mV, under the 1.8 mV aim with a
+       unit of one Cs cell in 75. No row holds the step yet, since the nominal first step is already over the
        limit at ss_cold (pending rows project:review:R4 and C11).
    * - C9
      - A time-out of at most 8 ns at tt that tracks the search is under the 13 ns floor at ss_cold.
@@ -247,8 +252,8 @@ changed, and the run or test that covers it. Runs are make targets whose results
        applied to both reference inputs in opposite directions, so the step is 2 Vs/75 = 1.67 mV.
      - The cal bench prints trim_step_lo_mv and trim_step_hi_mv (first step), trim_average_lo_mv and
        trim_average_hi_mv, the larger of all four as trim_step_mv, and trim_range_mv. ``review/r4.txt``: first
-       step 1.87 / 2.00 / 1.84 mV at tt / ss_cold / ff_hot, average 1.69 to 1.73 mV, under the 1.8 mV aim with a
-       unit of one Cs cell in 75. No row holds the step yet, since the nominal first step already sits at the
+       step 1.95 / 2.10 / 1.90 mV at tt / ss_cold / ff_hot, average 1.66 to 1.70 mV, under the 1.8 mV aim with a
+       unit of one Cs cell in 75. No row holds the step yet, since the nominal first step is already over the
        limit at ss_cold (pending rows project:review:R4 and C11).
    * - C12
      - The ladder's 200 uA from 1.3 V is 260 uW, trim rails idle at zero trim save nothing once calibrated, and
