@@ -53,6 +53,10 @@ def main():
     print(f"missing_codes = {ramp.missing_codes(codes, vid, fs_vpp)}")
     print(f"code_reversals = {ramp.code_reversals(codes)}")
     print(f"transition_error_lsb = {ramp.transition_errors(codes, vid, fs_vpp).max():.3f}")
+    gain, offset, left = ramp.transfer_fit(codes, vid, fs_vpp)
+    print(f"transfer_gain = {gain:.4f}")
+    print(f"transfer_offset_lsb = {offset:.3f}")
+    print(f"transition_error_after_gain_lsb = {left:.3f}")
     print(f"power_mw = {power * 1e3:.4f}")
 
 

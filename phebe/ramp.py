@@ -93,6 +93,38 @@ def transition_errors(codes, vid, fs_vpp):
     return errors
 
 
+def transfer_fit(codes, vid, fs_vpp):
+    """Straight line through the transitions: gain, offset in LSB, and the largest transition error left in LSB.
+
+    Each transition is placed at the midpoint of the first pair of samples that brackets it on the way up. A gain
+    above 1 means transitions sit closer to mid-scale than ideal, as when the references act small. The offset is
+    positive when the transitions sit above their ideal places.
+    """
+    codes = np.asarray(codes)
+    vid = np.asarray(vid, dtype=float)
+    if codes.shape != vid.shape or codes.size < 2:
+        raise ValueError("codes and inputs must be equal lists of two samples or more")
+    if np.any(np.diff(vid) <= 0):
+        raise ValueError("ramp inputs must increase")
+    lsb = fs_vpp / CODES
+    ideal = []
+    found = []
+    for k in range(1, CODES):
+        above = np.nonzero(codes >= k)[0]
+        if above.size == 0 or above[0] == 0:
+            continue
+        first = above[0]
+        ideal.append(-fs_vpp / 2 + k * lsb)
+        found.append((vid[first - 1] + vid[first]) / 2)
+    if len(found) < 2:
+        raise ValueError("the ramp crosses fewer than two transitions")
+    ideal = np.array(ideal)
+    found = np.array(found)
+    slope, intercept = np.polyfit(ideal, found, 1)
+    left = found - (slope * ideal + intercept)
+    return 1 / slope, intercept / lsb, np.max(np.abs(left)) / lsb
+
+
 def rising_edges(time, voltage):
     """Times of the samples where a logic wave first lies above half its highest voltage."""
     high = voltage > voltage.max() / 2

@@ -248,3 +248,49 @@ def test_transition_errors_reject_garbled_input():
         ramp.transition_errors(np.where(codes == 31, 32, codes), vid, FS)
     with pytest.raises(ValueError):
         ramp.transition_errors(codes, vid[::-1], FS)
+
+
+def test_transfer_fit_of_ideal_ramp():
+    codes, vid = ideal_codes()
+    gain, offset, left = ramp.transfer_fit(codes, vid, FS)
+    assert gain == pytest.approx(1, abs=0.005)
+    assert offset == pytest.approx(0, abs=0.05)
+    assert left < 0.14
+
+
+@pytest.mark.parametrize("true_gain", [1.05, 0.95])
+def test_transfer_fit_finds_gain(true_gain):
+    vid = ramp.ramp_inputs(FS)
+    codes = ramp.ideal_code(true_gain * vid, FS)
+    gain, offset, left = ramp.transfer_fit(codes, vid, FS)
+    assert gain == pytest.approx(true_gain, abs=0.006)
+    assert offset == pytest.approx(0, abs=0.06)
+    assert left < 0.16
+
+
+def test_transfer_fit_offset_sign():
+    # the converter reads 0.4 LSB high, so its transitions sit 0.4 LSB below their ideal places
+    vid = ramp.ramp_inputs(FS)
+    codes = ramp.ideal_code(vid + 0.4 * FS / 32, FS)
+    gain, offset, left = ramp.transfer_fit(codes, vid, FS)
+    assert offset == pytest.approx(-0.4, abs=0.07)
+    assert gain == pytest.approx(1, abs=0.006)
+
+
+def test_transfer_fit_one_transition_off():
+    codes, vid = ideal_codes()
+    moved = codes.copy()
+    moved[(codes == 20) & (np.arange(len(codes)) < np.nonzero(codes == 20)[0][0] + 4)] = 19
+    gain, offset, left = ramp.transfer_fit(moved, vid, FS)
+    assert 0.85 < left < 1.2
+    assert gain == pytest.approx(1, abs=0.01)
+
+
+def test_transfer_fit_rejects_garbled_input():
+    codes, vid = ideal_codes()
+    with pytest.raises(ValueError):
+        ramp.transfer_fit(codes[:-1], vid, FS)
+    with pytest.raises(ValueError):
+        ramp.transfer_fit(codes, vid[::-1], FS)
+    with pytest.raises(ValueError):
+        ramp.transfer_fit(np.full(len(vid), 7), vid, FS)

@@ -84,6 +84,29 @@ which is ten times the code-dependent budget; a ladder within 260 uW cannot remo
 depend on the code (a dummy plate taking the lines a slice leaves unused) is the next step. The rebuilt slice and
 ladder are not in the converter yet; the figures above are all from the first converter.
 
+## Second converter
+
+The second converter's ramps still read a gain above 1. A straight line through the transitions of each ramp
+(`phebe.ramp.transfer_fit`, which the ramp bench now prints as transfer_gain, transfer_offset_lsb and
+transition_error_after_gain_lsb) gives the following, from the codes of the clean-clone signoff run on the tree of
+the latch time-step fix (schematic).
+
+| Ramp | Gain | Offset | Largest transition error | Left after the line |
+|---|---|---|---|---|
+| tt, 0.8 Vpp | 1.029 | -0.01 LSB | 0.449 LSB | 0.220 LSB |
+| tt, 1.6 Vpp | 1.032 | 0.00 LSB | 0.488 LSB | 0.269 LSB |
+| tt, 0.8 Vpp, 80 MS/s | 1.045 | 0.04 LSB | 0.685 LSB | 0.253 LSB |
+| ss_cold, 0.8 Vpp | 1.021 | 0.03 LSB | 0.425 LSB | 0.228 LSB |
+| ss_cold, 1.6 Vpp | 1.027 | 0.04 LSB | 0.465 LSB | 0.242 LSB |
+| ff_hot, 0.8 Vpp | 1.038 | 0.00 LSB | 0.606 LSB | 0.278 LSB |
+| ff_hot, 1.6 Vpp | 1.026 | 0.00 LSB | 0.425 LSB | 0.447 LSB |
+
+The gain grows with the conversion rate, 1.029 at 50 MS/s and 1.045 at 80 MS/s at tt, which is the line shrink of a
+loop current proportional to the rate. Most of the transition error is this gain: without it every tt transition
+lies within 0.27 LSB of the line, and the midpoint estimate alone carries up to 0.13 LSB. So the lines still shrink
+by about 3 % against the 1.8 % of the block run above, and the fix must cut the loop current against the ladder
+current by three times or more. Within the 260 uW ladder budget the remedies are those of `ladder-line-loading.md`.
+
 ## Runs
 
 The converter figures come from `benches/blocks/transfer_gain.sp` on the first converter's netlists, that is
