@@ -104,8 +104,8 @@ the latch time-step fix (schematic).
 The gain grows with the conversion rate, 1.029 at 50 MS/s and 1.045 at 80 MS/s at tt, which is the line shrink of a
 loop current proportional to the rate. Most of the transition error is this gain: without it every tt transition
 lies within 0.27 LSB of the line, and the midpoint estimate alone carries up to 0.13 LSB. So the lines still shrink
-by about 3 % against the 1.8 % of the block run above, and the fix must cut the loop current against the ladder
-current by three times or more. Within the 260 uW ladder budget the remedies are those of `ladder-line-loading.md`.
+by about 3 %, within the range the block run above gave (0.3 to 1.3 %, and up to 1.8 % more with the code), and the
+fix must cut the loop current against the ladder current by three times or more. Within the 260 uW ladder budget the remedies are those of `ladder-line-loading.md`.
 
 ## Runs
 
