@@ -8,10 +8,32 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
 .PHONY: all setup netlists sim check test signoff review review-r1 review-r2r3 review-r4 review-r7 review-r9 review-offset review-power review-timeout
-.PHONY: review-crossed
-all: netlists
+.PHONY: review-crossed layout layout-plot
+all: netlists layout
 
 netlists: $(NETLISTS)
+
+# drawn bit-stage and the schematic it is checked against
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
+layout: build/layout/phebe_stage.gds build/layout/phebe_stage.spice
+
+build/layout/phebe_stage.gds: layout/phebe_stage.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/phebe_stage.tcl < /dev/null > build/layout/magic.log 2>&1 \
+	  || { tail -20 build/layout/magic.log; exit 1; }
+	@test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
+
+# The drawn stage has no estimated wire loads (the CW capacitors of the leaf cells and the stage), since extraction
+# gives the real ones.
+build/layout/phebe_stage.spice: build/xschem/phebe_sampler.spice build/xschem/phebe_comparator.spice \
+  spice/phebe_slice.sp spice/phebe_stage.sp
+	@mkdir -p build/layout
+	cat $^ | grep -iv '^cw' > $@
+
+layout-plot: build/layout/phebe_stage.gds
+	$(PYTHON_EXE) layout/plot.py build/layout/phebe_stage.gds doc/plots/phebe_stage_layout.png
 
 # Python packages the measurements, plots and tests import
 setup:
@@ -32,7 +54,7 @@ sim: netlists
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists layout
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 check: netlists test signoff

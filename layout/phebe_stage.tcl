@@ -1,0 +1,727 @@
+# phebe_stage drawn in Magic: run as magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/phebe_stage.tcl
+
+# MIM array
+set cap_unit [expr {[info exists env(CAP_UNIT)] ? $env(CAP_UNIT) : 0.9}]
+set cap_rows 15
+set cap_pitch 2.5
+set trim_pitch 3.6
+
+# sampler input switches
+set w_input_n 24
+set w_input_p 54
+set l_input_p 0.35
+# top-plate shorts and switches at vcm
+set w_top_short 16
+set w_top 2
+set w_bottom_vcm 4
+set w_fold 6
+set w_reset 1
+# calibration and threshold switches
+set w_cal_n 1
+set w_cal_p 6
+set l_switch_p 0.35
+
+# comparator core
+set w_input_pair 12
+set l_input_pair 0.5
+set w_kick 6
+set w_tail 8
+set w_latch_p 3
+set w_latch_n 2
+set l_latch 0.3
+set w_reset_p 1
+set w_buffer_p 1.5
+set w_buffer_n 1
+# trim switches
+set w_step_p 1.5
+set w_step_n 0.75
+set w_sign 0.42
+set w_rail_select 4
+set w_rail_sign 3
+set w_trim_inverter 0.42
+set w_trim_on {0.42 0.75 1.5 3.0}
+set w_trim_off {0.42 0.42 0.5 1.0}
+
+# finger widths
+set finger_n 4
+set finger_p 6
+
+set out_dir [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
+file mkdir $out_dir
+
+# devices of one slice: name, kind, W, L, drain, gate, source, body
+set sampler_devices [list \
+    [list minp nlvt $w_input_n 0.15 bp sig_trk vip vss] \
+    [list mipp plvt $w_input_p $l_input_p bp sig_trkb vip vdd] \
+    [list mcnp nlvt $w_cal_n 0.15 tp cal_trk bp vss] \
+    [list mcpp plvt $w_cal_p $l_switch_p bp cal_trkb tp vdd] \
+    [list mvp nlvt $w_bottom_vcm 0.15 bp vcm_on vcm vcm] \
+    [list mtp nlvt $w_top 0.15 sig_top_p top vcm vcm] \
+    [list minn nlvt $w_input_n 0.15 bn sig_trk vin vss] \
+    [list mipn plvt $w_input_p $l_input_p bn sig_trkb vin vdd] \
+    [list mcnn nlvt $w_cal_n 0.15 tn cal_trk bn vss] \
+    [list mcpn plvt $w_cal_p $l_switch_p bn cal_trkb tn vdd] \
+    [list mvn nlvt $w_bottom_vcm 0.15 bn vcm_on vcm vcm] \
+    [list mtn nlvt $w_top 0.15 sig_top_n top vcm vcm] \
+    [list mshort nlvt $w_top_short 0.15 sig_top_p top sig_top_n vcm] \
+    [list mstp nlvt $w_fold 0.15 cip straight sig_top_n vcm] \
+    [list mstn nlvt $w_fold 0.15 cin straight sig_top_p vcm] \
+    [list mxp nlvt $w_fold 0.15 cip crossed sig_top_p vcm] \
+    [list mxn nlvt $w_fold 0.15 cin crossed sig_top_n vcm] \
+    [list mrcp nlvt $w_reset 0.15 vcm top cip vcm] \
+    [list mrcn nlvt $w_reset 0.15 vcm top cin vcm] \
+    [list mtnp nlvt $w_cal_n 0.15 tp thr_trk thr_bottom_p vss] \
+    [list mtpp plvt $w_cal_p $l_switch_p thr_bottom_p thr_trkb tp vdd] \
+    [list mhp nlvt $w_bottom_vcm 0.15 thr_bottom_p hold vcm vcm] \
+    [list mttp nlvt $w_top 0.15 thr_top_p top vcm vcm] \
+    [list mtnn nlvt $w_cal_n 0.15 tn thr_trk thr_bottom_n vss] \
+    [list mtpn plvt $w_cal_p $l_switch_p thr_bottom_n thr_trkb tn vdd] \
+    [list mhn nlvt $w_bottom_vcm 0.15 thr_bottom_n hold vcm vcm] \
+    [list mttn nlvt $w_top 0.15 thr_top_n top vcm vcm] \
+    [list mtshort nlvt $w_top_short 0.15 thr_top_p top thr_top_n vcm] \
+    [list mfp nlvt $w_fold 0.15 crp thr_fold thr_top_n vcm] \
+    [list mfn nlvt $w_fold 0.15 crn thr_fold thr_top_p vcm] \
+    [list mdp nlvt $w_fold 0.15 crp vss thr_top_p vcm] \
+    [list mdn nlvt $w_fold 0.15 crn vss thr_top_n vcm] \
+    [list mrrp nlvt $w_reset 0.15 vcm top crp vcm] \
+    [list mrrn nlvt $w_reset 0.15 vcm top crn vcm] \
+]
+
+set comparator_devices [list \
+    [list mrlp p $w_reset_p 0.15 latch_p ck vdd vdd] \
+    [list mplp p $w_latch_p $l_latch latch_p latch_n vdd vdd] \
+    [list mpln p $w_latch_p $l_latch latch_n latch_p vdd vdd] \
+    [list mrln p $w_reset_p 0.15 latch_n ck vdd vdd] \
+    [list mrip p $w_reset_p 0.15 integ_p ck vdd vdd] \
+    [list mrin p $w_reset_p 0.15 integ_n ck vdd vdd] \
+    [list mbpp p $w_buffer_p 0.15 outp latch_p vdd vdd] \
+    [list mbpn p $w_buffer_p 0.15 outn latch_n vdd vdd] \
+    [list msbp p $w_step_p 0.15 step_b top vdd vdd] \
+    [list mtbp p $w_sign 0.15 ts_b ts vdd vdd] \
+    [list mnlp n $w_latch_n $l_latch latch_p latch_n integ_p vss] \
+    [list mnln n $w_latch_n $l_latch latch_n latch_p integ_n vss] \
+    [list mksp n $w_kick $l_input_pair ck cip ck vss] \
+    [list msp n $w_input_pair $l_input_pair integ_p cip tail vss] \
+    [list mrn n $w_input_pair $l_input_pair integ_p crn tail vss] \
+    [list mkrn n $w_kick $l_input_pair ck crn ck vss] \
+    [list mtail n $w_tail 0.15 tail ck vss vss] \
+    [list mkrp n $w_kick $l_input_pair ck crp ck vss] \
+    [list mrp n $w_input_pair $l_input_pair integ_n crp tail vss] \
+    [list msn n $w_input_pair $l_input_pair integ_n cin tail vss] \
+    [list mksn n $w_kick $l_input_pair ck cin ck vss] \
+    [list mbnp n $w_buffer_n 0.15 outp latch_p vss vss] \
+    [list mbnn n $w_buffer_n 0.15 outn latch_n vss vss] \
+    [list msbn n $w_step_n 0.15 step_b top vss vss] \
+    [list mtbn n $w_sign 0.15 ts_b ts vss vss] \
+    [list muph n $w_rail_select 0.15 rise step_b vth vss] \
+    [list mupl n $w_rail_select 0.15 rise top vtl vss] \
+    [list mdnh n $w_rail_select 0.15 fall top vth vss] \
+    [list mdnl n $w_rail_select 0.15 fall step_b vtl vss] \
+    [list mspu n $w_rail_sign 0.15 rail_p ts rise vss] \
+    [list mspd n $w_rail_sign 0.15 rail_p ts_b fall vss] \
+    [list msnu n $w_rail_sign 0.15 rail_n ts_b rise vss] \
+    [list msnd n $w_rail_sign 0.15 rail_n ts fall vss] \
+]
+for {set bit 0} {$bit < 4} {incr bit} {
+    set on [lindex $w_trim_on $bit]
+    set off [lindex $w_trim_off $bit]
+    lappend comparator_devices \
+        [list mip$bit p $w_trim_inverter 0.15 tm${bit}_b tm$bit vdd vdd] \
+        [list min$bit n $w_trim_inverter 0.15 tm${bit}_b tm$bit vss vss] \
+        [list monp$bit n $on 0.15 plate_p$bit tm$bit rail_p vss] \
+        [list moffp$bit n $off 0.15 plate_p$bit tm${bit}_b vtl vss] \
+        [list monn$bit n $on 0.15 plate_n$bit tm$bit rail_n vss] \
+        [list moffn$bit n $off 0.15 plate_n$bit tm${bit}_b vtl vss]
+}
+
+# nets shared by both slices, and slice ports with their stage names
+set shared_nets {vdd vss vcm vip vin tp tn sig_trk sig_trkb cal_trk cal_trkb thr_trk thr_trkb top hold
+    straight crossed thr_fold vtl vth}
+set stage_ports {vdd vss vcm vip vin tp tn lobp lobn hibp hibn sig_trk sig_trkb cal_trk cal_trkb thr_trk thr_trkb
+    top hold vcmlo vcmhi straight crossed thr_fold cklo ckhi lop lon hip hin vtl vth
+    lots lotm3 lotm2 lotm1 lotm0 hits hitm3 hitm2 hitm1 hitm0}
+
+# stage name of a slice net
+proc stage_net {slice net} {
+    global shared_nets
+    if {$net in $shared_nets} {return $net}
+    set ports {bp {lobp hibp} bn {lobn hibn} vcm_on {vcmlo vcmhi} ck {cklo ckhi} outp {lop hip} outn {lon hin}
+        ts {lots hits} tm3 {lotm3 hitm3} tm2 {lotm2 hitm2} tm1 {lotm1 hitm1} tm0 {lotm0 hitm0}}
+    if {[dict exists $ports $net]} {
+        set name [lindex [dict get $ports $net] [expr {$slice eq "hi"}]]
+    } else {
+        set name ${slice}_$net
+    }
+    return $name
+}
+
+# geometry helpers, in um on the 5 nm grid
+
+proc grid {v} {return [expr {round($v * 200.0)}]}
+
+proc rect {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} {set t $x1; set x1 $x2; set x2 $t}
+    if {$y1 > $y2} {set t $y1; set y1 $y2; set y2 $t}
+    if {!$::painting} return
+    box values [grid $x1] [grid $y1] [grid $x2] [grid $y2]
+    paint $layer
+}
+
+proc square {layer x y size} {
+    set h [expr {$size / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+# via1 with its metal pads, m1 to m2
+proc via1_at {x y} {
+    square m1 $x $y 0.32
+    square m2 $x $y 0.38
+    square via1 $x $y 0.26
+}
+
+# Vertical m2 drops to the tracks. A net that reaches the capacitor array has a track in the upper channel, and
+# its devices beyond the array rise straight to it. Under the array the column lines leave no room for that, so
+# there such a net also takes a lower track and a riser beside the array joins the two.
+array set lower_drops {}
+array set upper_drops {}
+array set column_drops {}
+set upper_nets {}
+proc drop {net x y} {
+    global upper_nets ring_edge needs_riser
+    if {$net ni $upper_nets} {
+        lappend ::lower_drops($net) [list $x $y]
+    } elseif {abs($x) > $ring_edge} {
+        lappend ::upper_drops($net) [list $x $y]
+    } else {
+        lappend ::lower_drops($net) [list $x $y]
+        set needs_riser($net) 1
+    }
+}
+
+proc fingers {kind w} {
+    global finger_n finger_p
+    set limit [expr {[string match p* $kind] ? $finger_p : $finger_n}]
+    return [expr {int(ceil(double($w) / $limit - 1e-9))}]
+}
+
+# x of the gate, drain and source drops of a transistor whose cell starts at x0
+proc terminals {kind w l x0 dir} {
+    set fingers [fingers $kind $w]
+    set pitch [expr {0.33 + $l}]
+    set xd [expr {$x0 + $dir * 0.6}]
+    set middle_odd [expr {2 * ((($fingers + 1) / 2) / 2) + 1}]
+    set xdr [expr {$xd + $dir * (0.145 + $middle_odd * $pitch)}]
+    set xs [expr {$xd + $dir * (0.29 + $fingers * $pitch + 0.45)}]
+    return [list [expr {$x0 + $dir * 0.25}] $xdr $xs]
+}
+
+# One transistor, fingers vertical. The gate joins below the diffusion and is taken out at the left (right when
+# mirrored); even stripes join in m1 below and leave at the far side, odd stripes join in m1 above.
+proc transistor {kind w l drain gate source x0 dir} {
+    set fingers [fingers $kind $w]
+    set wf [expr {double($w) / $fingers}]
+    if {abs([grid $wf] - $wf * 200.0) > 1e-6} {error "finger width $wf of $w um is off grid"}
+    switch $kind {
+        nlvt {set gate_type nfetlvt; set diff ndiff; set contact ndiffc}
+        n {set gate_type nfet; set diff ndiff; set contact ndiffc}
+        plvt {set gate_type pfetlvt; set diff pdiff; set contact pdiffc}
+        p {set gate_type pfet; set diff pdiff; set contact pdiffc}
+    }
+    lassign [terminals $kind $w $l $x0 $dir] xg xdr xs
+    set pitch [expr {0.33 + $l}]
+    set xd [expr {$x0 + $dir * 0.6}]
+    set diff_width [expr {0.29 + $fingers * $pitch}]
+
+    # diffusion and gates
+    rect $diff $xd 0 [expr {$xd + $dir * $diff_width}] $wf
+    for {set f 0} {$f < $fingers} {incr f} {
+        set a [expr {$xd + $dir * (0.31 + $f * $pitch)}]
+        set b [expr {$a + $dir * $l}]
+        rect poly $a -0.46 $b [expr {$wf + 0.13}]
+        rect $gate_type $a 0 $b $wf
+    }
+    set last_gate [expr {$xd + $dir * (0.31 + ($fingers - 1) * $pitch + $l)}]
+    rect poly [expr {$x0 + $dir * 0.085}] -0.46 $last_gate -0.13
+
+    # gate contact
+    square pc $xg -0.295 0.17
+    rect li [expr {$xg - 0.165}] -0.38 [expr {$xg + 0.165}] -0.21
+    square mcon $xg -0.295 0.17
+    via1_at $xg -0.295
+    drop $gate $xg -0.295
+
+    # stripes
+    set even_x {}
+    set odd_x {}
+    for {set s 0} {$s <= $fingers} {incr s} {
+        set c [expr {$xd + $dir * (0.145 + $s * $pitch)}]
+        rect $contact [expr {$c - 0.085}] 0.06 [expr {$c + 0.085}] [expr {$wf - 0.06}]
+        rect li [expr {$c - 0.085}] -0.02 [expr {$c + 0.085}] [expr {$wf + 0.02}]
+        rect mcon [expr {$c - 0.085}] 0.06 [expr {$c + 0.085}] [expr {$wf - 0.06}]
+        if {$s % 2 == 0} {
+            rect m1 [expr {$c - 0.115}] -0.6 [expr {$c + 0.115}] $wf
+            lappend even_x $c
+        } else {
+            rect m1 [expr {$c - 0.115}] 0 [expr {$c + 0.115}] [expr {$wf + 0.6}]
+            lappend odd_x $c
+        }
+    }
+
+    # source side: even stripes, out past the diffusion
+    rect m1 [expr {[lindex $even_x 0] - $dir * 0.115}] -0.6 [expr {$xs + $dir * 0.16}] -0.28
+    via1_at $xs -0.44
+    drop $source $xs -0.44
+
+    # drain side: odd stripes, out above
+    set first [lindex $odd_x 0]
+    set last [lindex $odd_x end]
+    rect m1 [expr {$first - $dir * 0.16}] [expr {$wf + 0.28}] [expr {$last + $dir * 0.16}] [expr {$wf + 0.6}]
+    via1_at $xdr [expr {$wf + 0.44}]
+    drop $drain $xdr [expr {$wf + 0.44}]
+
+    return [expr {$xs + $dir * 0.35}]
+}
+
+# Body tap strip under a row section, taken up at its start.
+proc tap_strip {kind net xa xb} {
+    if {$kind eq "ntap"} {set diff nsubdiff; set contact nsc} else {set diff psubdiff; set contact psc}
+    rect $diff $xa -1.41 $xb -0.84
+    rect $contact [expr {min($xa, $xb) + 0.12}] -1.29 [expr {max($xa, $xb) - 0.12}] -0.96
+    rect li [expr {min($xa, $xb) + 0.04}] -1.29 [expr {max($xa, $xb) - 0.04}] -0.96
+    rect mcon [expr {min($xa, $xb) + 0.12}] -1.29 [expr {max($xa, $xb) - 0.12}] -0.96
+    rect m1 [expr {min($xa, $xb) + 0.06}] -1.32 [expr {max($xa, $xb) - 0.06}] -0.93
+}
+
+# A row section of one body, placed outward from x_start in direction dir.
+proc section {slice names x_start dir} {
+    global device_table
+    set x [expr {$x_start + $dir * 0.6}]
+    set tap_x [expr {$x_start + $dir * 0.3}]
+    foreach entry $names {
+        lassign [split $entry /] name share
+        lassign [dict get $device_table $name] kind w l drain gate source
+        if {$share ne ""} {set w [expr {double($w) / $share}]}
+        set x [transistor $kind $w $l [stage_net $slice $drain] [stage_net $slice $gate] [stage_net $slice $source] $x $dir]
+    }
+    set x_end [expr {$x + $dir * 0.3}]
+    return [list $tap_x $x_end]
+}
+
+proc section_width {names} {
+    global device_table
+    set width 0.9
+    foreach entry $names {
+        lassign [split $entry /] name share
+        lassign [dict get $device_table $name] kind w l
+        if {$share ne ""} {set w [expr {double($w) / $share}]}
+        set width [expr {$width + 1.69 + [fingers $kind $w] * (0.33 + $l)}]
+    }
+    return $width
+}
+
+proc body_drop {net x} {
+    via1_at $x -1.125
+    drop $net $x -1.125
+}
+
+# Capacitor array. Columns of 15 units run outward from the axis, the hi slice mirroring the lo slice. The signal
+# and threshold pairs interleave in groups of four so that every centroid lies within 0.6 column of the others,
+# and no column stands beside its partner of the other polarity, whose bottom plate swings the other way.
+set sampler_groups {{sp hp sn hn} {hn sn hp sp}}
+set column_kinds {dp tp tn dn}
+for {set g 0} {$g < 5} {incr g} {
+    set column_kinds [concat $column_kinds [lindex $sampler_groups [expr {$g % 2}]]]
+}
+set column_nets {
+    dp {cip vtl} dn {cin vtl} tp {crp {plate_p3 plate_p2 plate_p1 plate_p0}} tn {crn {plate_n3 plate_n2 plate_n1 plate_n0}}
+    sp {sig_top_p bp} sn {sig_top_n bn} hp {thr_top_p thr_bottom_p} hn {thr_top_n thr_bottom_n}
+}
+# trim segments from the bottom: bit 3 to bit 0, with the row that holds each via to its line
+set trim_segments {{0 7 1 0.52} {8 11 9 0} {12 13 13 -0.52} {14 14 -1 -1.04}}
+
+# column centres
+set column_x(lo) {}
+set column_x(hi) {}
+foreach {slice dir} {lo -1 hi 1} {
+    set x [expr {$dir * $cap_pitch / 2.0}]
+    set previous [expr {$cap_pitch / 2.0}]
+    set first 1
+    foreach kind $column_kinds {
+        set width [expr {[string match t? $kind] ? $trim_pitch : $cap_pitch}]
+        if {!$first} {set x [expr {$x + $dir * ($previous + $width / 2.0)}]}
+        set first 0
+        lappend column_x($slice) $x
+        set previous [expr {$width / 2.0}]
+    }
+    set side_x($slice) [expr {$x + $dir * ($previous + $cap_pitch / 2.0)}]
+}
+
+load phebe_stage
+snap internal
+set half [expr {$cap_unit / 2.0}]
+set plate [expr {$half + 0.14}]
+set device_top [expr {$finger_p + 0.6}]
+set lower_base [expr {$device_top + 1.2}]
+set track_pitch 1.2
+
+proc unit {x y} {
+    global cap_unit
+    square mimcap $x $y $cap_unit
+    square mimcc $x $y 0.5
+}
+
+# Dummy unit with its top plate strapped to the ring beside it (dx, dy point away from the array)
+proc dummy {x y dx dy} {
+    unit $x $y
+    set vx [expr {$x + $dx * 0.8}]
+    set vy [expr {$y + $dy * 0.8}]
+    rect m4 [expr {min($x - 0.4, $vx - 0.2)}] [expr {min($y - 0.4, $vy - 0.2)}] \
+        [expr {max($x + 0.4, $vx + 0.2)}] [expr {max($y + 0.4, $vy + 0.2)}]
+    square via3 $vx $vy 0.32
+}
+
+proc row_y {row} {
+    global array_base cap_pitch
+    return [expr {$array_base + $row * $cap_pitch}]
+}
+
+proc draw_array {} {
+    global column_kinds column_x column_nets cap_rows cap_pitch trim_segments plate side_x transition_y
+    set bottom_dummy_y [row_y -1]
+    set transition_y [expr {$bottom_dummy_y - 2.3}]
+
+    # Column: units, top-plate strip in m4 taken to m2 below the dummy row, bottom plates taken to m2 lines that
+    # run under the column. Vias to m2 sit between units because via2 must keep 0.1 um from the MIM.
+    foreach {slice dir} {lo -1 hi 1} {
+        foreach kind $column_kinds x $column_x($slice) {
+            lassign [dict get $column_nets $kind] top bottoms
+            set top [stage_net $slice $top]
+            for {set row 0} {$row < $cap_rows} {incr row} {unit $x [row_y $row]}
+            rect m4 [expr {$x - 0.35}] [expr {$transition_y + 0.05}] [expr {$x + 0.35}] [expr {[row_y [expr {$cap_rows - 1}]] + 0.35}]
+            if {[string match t? $kind]} {
+                set top_offset [expr {$dir * 1.04}]
+                foreach segment $trim_segments bottom $bottoms {
+                    lassign $segment first last via_row offset
+                    set offset [expr {$dir * $offset}]
+                    set bottom [stage_net $slice $bottom]
+                    rect m3 [expr {$x - 0.75}] [expr {[row_y $first] - $plate}] [expr {$x + 0.75}] [expr {[row_y $last] + $plate}]
+                    if {$via_row < 0} {
+                        set via_y [row_y $last]
+                        rect m3 $x [expr {$via_y - 0.3}] [expr {$x + $offset - $dir * 0.165}] [expr {$via_y + 0.3}]
+                    } else {
+                        set via_y [expr {[row_y $via_row] - $cap_pitch / 2.0}]
+                    }
+                    square via2 [expr {$x + $offset}] $via_y 0.28
+                    column_drop $bottom [expr {$x + $offset}] $via_y
+                }
+            } else {
+                set top_offset [expr {$dir * 0.36}]
+                set bottom [stage_net $slice $bottoms]
+                rect m3 [expr {$x - $plate}] [expr {[row_y 0] - $plate}] [expr {$x + $plate}] [expr {[row_y [expr {$cap_rows - 1}]] + $plate}]
+                set via_y [expr {[row_y 1] - $cap_pitch / 2.0}]
+                square via2 [expr {$x - $top_offset}] $via_y 0.28
+                column_drop $bottom [expr {$x - $top_offset}] $via_y
+            }
+
+            # top plate: m4 to a m3 pad under the dummy row, then to m2
+            rect m3 [expr {$x - $dir * 0.2}] [expr {$transition_y - 0.28}] [expr {$x + $top_offset + $dir * 0.19}] [expr {$transition_y + 0.45}]
+            square via3 $x [expr {$transition_y + 0.25}] 0.32
+            square via2 [expr {$x + $top_offset}] [expr {$transition_y - 0.1}] 0.28
+            column_drop $top [expr {$x + $top_offset}] [expr {$transition_y - 0.1}]
+        }
+    }
+
+    # Dummy ring, every unit strapped top to bottom and the ring tied to vss
+    set ring_left [expr {$side_x(lo) - 1.0}]
+    set ring_right [expr {$side_x(hi) + 1.0}]
+    set top_dummy_y [row_y $cap_rows]
+    rect m3 $ring_left [expr {$bottom_dummy_y - 1.0}] $ring_right [expr {$bottom_dummy_y + $plate}]
+    rect m3 $ring_left [expr {$top_dummy_y - $plate}] $ring_right [expr {$top_dummy_y + 1.0}]
+    foreach {slice dir} {lo -1 hi 1} {
+        set xs $side_x($slice)
+        rect m3 [expr {$xs - $dir * $plate}] [expr {$bottom_dummy_y - 1.0}] [expr {$xs + $dir * 1.0}] [expr {$top_dummy_y + 1.0}]
+        for {set row -1} {$row <= $cap_rows} {incr row} {dummy $xs [row_y $row] $dir 0}
+        set columns $column_x($slice)
+        foreach x $columns {dummy $x $top_dummy_y 0 1}
+        for {set i 1} {$i < [llength $columns]} {incr i} {
+            dummy [expr {([lindex $columns $i] + [lindex $columns [expr {$i - 1}]]) / 2.0}] $bottom_dummy_y 0 -1
+        }
+    }
+    dummy 0 $bottom_dummy_y 0 -1
+    rect m3 -0.3 [expr {$bottom_dummy_y - 1.6}] 0.3 [expr {$bottom_dummy_y - 0.9}]
+    square via2 0 [expr {$bottom_dummy_y - 1.4}] 0.28
+    lappend ::lower_drops(vss) [list 0 [expr {$bottom_dummy_y - 1.4}]]
+}
+
+load phebe_stage
+snap internal
+
+# Device row, from the axis outward in each half: the switches at vcm in an isolated p-well, the sampler's NMOS
+# and PMOS, the comparator core, and the trim switches. The hi slice mirrors the lo slice.
+set device_table {}
+foreach device [concat $sampler_devices $comparator_devices] {
+    dict set device_table [lindex $device 0] [lrange $device 1 end]
+}
+set iso_devices {}
+foreach device $sampler_devices {
+    if {[lindex $device end] eq "vcm"} {lappend iso_devices [lindex $device 0]}
+}
+set trim_n {}
+set trim_p {}
+for {set bit 0} {$bit < 4} {incr bit} {
+    lappend trim_n min$bit monp$bit moffp$bit monn$bit moffn$bit
+    lappend trim_p mip$bit
+}
+set sections [list \
+    vss {minp minn mcnp mcnn mtnp mtnn} \
+    vdd {mipp mipn mcpp mcpn mtpp mtpn} \
+    vss [concat {muph mupl mdnh mdnl mspu mspd msnu msnd msbn mtbn} $trim_n] \
+    vdd [concat {msbp mtbp} $trim_p] \
+]
+
+# Comparator core, mirrored about its own axis so that each node of the pair sees the same wiring. The tail
+# device is drawn as two halves, one on each side of the axis.
+set core_n_inner {mtail/2 mksn msn mrp mkrp mbnn mnln}
+set core_p_inner {mpln mrln mrin mbpn}
+set core_n_outer {mtail/2 mksp msp mrn mkrn mbnp mnlp}
+set core_p_outer {mplp mrlp mrip mbpp}
+set axis_gap 1.0
+set painting 1
+
+# nets of the array, and the x of its column lines
+foreach slice {lo hi} {
+    foreach {kind nets} $column_nets {
+        foreach net [concat [lindex $nets 0] [lindex $nets 1]] {
+            set net [stage_net $slice $net]
+            if {$net ni $upper_nets} {lappend upper_nets $net}
+        }
+    }
+}
+proc column_drop {net x y} {
+    lappend ::column_drops($net) [list $x $y]
+}
+set ring_edge [expr {abs($side_x(lo)) + 2.0}]
+set riser_count 22
+
+proc well_section {slice body names x dir} {
+    global finger_p
+    lassign [section $slice $names $x $dir] tap end
+    body_drop $body $tap
+    if {$body eq "vss"} {
+        tap_strip ptap vss $x $end
+    } else {
+        tap_strip ntap vdd $x $end
+        rect nwell [expr {$x - $dir * 0.3}] -1.7 [expr {$end + $dir * 0.3}] [expr {$finger_p + 0.5}]
+    }
+    return $end
+}
+
+foreach {slice dir} {lo -1 hi 1} {
+    lassign [section $slice $iso_devices [expr {$dir * $axis_gap}] $dir] iso_tap iso_end($slice)
+    set x [expr {$iso_end($slice) + $dir * 2.8}]
+    foreach {body names} [lrange $sections 0 3] {
+        if {![info exists riser_start($slice)] && abs($x) > $ring_edge} {
+            set riser_start($slice) $x
+            set x [expr {$x + $dir * ($riser_count * 0.6 + 0.5)}]
+        }
+        set x [expr {[well_section $slice $body $names $x $dir] + $dir * 1.5}]
+    }
+    if {![info exists riser_start($slice)]} {error "the row does not clear the array before the comparator"}
+
+    # the core's inner n-well joins the sampler's
+    set inner [expr {$x - $dir}]
+    set p_width [section_width $core_p_inner]
+    set axis [expr {$inner + $dir * ($p_width + 1.5 + [section_width $core_n_inner])}]
+    set core_axis($slice) $axis
+    well_section $slice vss $core_n_inner $axis [expr {-$dir}]
+    well_section $slice vdd $core_p_inner [expr {$inner + $dir * $p_width}] [expr {-$dir}]
+    set end [well_section $slice vss $core_n_outer $axis $dir]
+    tap_strip ptap vss [expr {$axis - $dir}] [expr {$axis + $dir}]
+    set x [expr {$end + $dir * 1.5}]
+    set x [expr {[well_section $slice vdd $core_p_outer $x $dir] + $dir * 1.5}]
+
+    foreach {body names} [lrange $sections 4 end] {
+        set x [expr {[well_section $slice $body $names $x $dir] + $dir * 1.5}]
+    }
+}
+
+# Isolated p-well for both slices' switches at vcm, in one deep n-well whose n-well ring is tied to vdd
+set iso_left [expr {$iso_end(lo) - 0.2}]
+set iso_right [expr {$iso_end(hi) + 0.2}]
+tap_strip ptap vcm $iso_left $iso_right
+body_drop vcm [expr {-$axis_gap + 0.2}]
+body_drop vcm [expr {$axis_gap - 0.2}]
+set dn_left [expr {$iso_left - 1.6}]
+set dn_right [expr {$iso_right + 1.6}]
+set dn_bottom -3.2
+set dn_top [expr {$finger_n + 2.0}]
+rect dnwell $dn_left $dn_bottom $dn_right $dn_top
+rect pwell $dn_left $dn_bottom $dn_right $dn_top
+foreach {xa xb} [list [expr {$dn_left - 0.45}] [expr {$dn_left + 1.05}] [expr {$dn_right - 1.05}] [expr {$dn_right + 0.45}]] {
+    rect nwell $xa [expr {$dn_bottom - 0.45}] $xb [expr {$dn_top + 0.45}]
+}
+rect nwell [expr {$dn_left - 0.45}] [expr {$dn_bottom - 0.45}] [expr {$dn_right + 0.45}] [expr {$dn_bottom + 1.05}]
+rect nwell [expr {$dn_left - 0.45}] [expr {$dn_top - 1.05}] [expr {$dn_right + 0.45}] [expr {$dn_top + 0.45}]
+foreach x [list [expr {$dn_left + 0.3}] [expr {$dn_right - 0.3}]] {
+    rect nsubdiff [expr {$x - 0.285}] [expr {$dn_bottom + 0.3}] [expr {$x + 0.285}] [expr {$dn_top - 0.3}]
+    rect nsc [expr {$x - 0.165}] [expr {$dn_bottom + 0.42}] [expr {$x + 0.165}] [expr {$dn_top - 0.42}]
+    rect li [expr {$x - 0.165}] [expr {$dn_bottom + 0.34}] [expr {$x + 0.165}] [expr {$dn_top - 0.34}]
+    rect mcon [expr {$x - 0.165}] [expr {$dn_bottom + 0.42}] [expr {$x + 0.165}] [expr {$dn_top - 0.42}]
+    rect m1 [expr {$x - 0.195}] [expr {$dn_bottom + 0.36}] [expr {$x + 0.195}] [expr {$dn_top - 0.36}]
+    via1_at $x [expr {$dn_top - 0.6}]
+    drop vdd $x [expr {$dn_top - 0.6}]
+}
+
+# Track assignment: shortest spans first, each on the lowest track where it fits, so the local nets of a
+# block take the tracks nearest its devices. The two nets of a pair share a track. Returns net -> track index.
+proc pack {spans} {
+    global partner
+    set tracks {}
+    set assignment {}
+    set by_net {}
+    foreach span $spans {dict set by_net [lindex $span 0] [lrange $span 1 2]}
+    foreach span [lsort -real -index 3 [lsort -index 0 $spans]] {
+        set net [lindex $span 0]
+        if {[dict exists $assignment $net]} continue
+        set group [list $net]
+        if {[info exists partner($net)] && [dict exists $by_net $partner($net)]
+                && ![dict exists $assignment $partner($net)]} {
+            lassign [dict get $by_net $net] left right
+            lassign [dict get $by_net $partner($net)] other_left other_right
+            if {$other_left > $right + 1.0 || $other_right < $left - 1.0} {lappend group $partner($net)}
+        }
+        set track 0
+        while 1 {
+            if {$track == [llength $tracks]} {lappend tracks {}}
+            set fits 1
+            foreach member $group {
+                lassign [dict get $by_net $member] left right
+                foreach used [lindex $tracks $track] {
+                    if {$left < [lindex $used 1] + 1.0 && $right > [lindex $used 0] - 1.0} {set fits 0}
+                }
+            }
+            if {$fits} break
+            incr track
+        }
+        foreach member $group {
+            lset tracks $track [concat [lindex $tracks $track] [list [dict get $by_net $member]]]
+            dict set assignment $member $track
+        }
+    }
+    return $assignment
+}
+
+proc spans {args} {
+    set xs {}
+    foreach name $args {
+        upvar #0 $name drops
+        foreach net [array names drops] {
+            foreach drop $drops($net) {dict lappend xs $net [lindex $drop 0]}
+        }
+    }
+    set spans {}
+    dict for {net list} $xs {
+        set list [lsort -real $list]
+        lappend spans [list $net [lindex $list 0] [lindex $list end] [expr {[lindex $list end] - [lindex $list 0]}]]
+    }
+    return $spans
+}
+
+# risers, the shared nets on the lo side
+foreach net [lsort [array names needs_riser]] {
+    set side [expr {[string match hi* $net] ? "hi" : "lo"}]
+    set dir [expr {$side eq "lo" ? -1 : 1}]
+    lappend lower_drops($net) [list $riser_start($side) top]
+    lappend upper_drops($net) [list $riser_start($side) top]
+    set riser_start($side) [expr {$riser_start($side) + $dir * 0.6}]
+}
+
+# pairs whose wiring should match
+foreach slice {lo hi} {
+    foreach {a b} {latch_p latch_n integ_p integ_n outp outn cip cin crp crn sig_top_p sig_top_n thr_top_p thr_top_n
+        bp bn thr_bottom_p thr_bottom_n rail_p rail_n plate_p0 plate_n0 plate_p1 plate_n1 plate_p2 plate_n2
+        plate_p3 plate_n3} {
+        set a [stage_net $slice $a]
+        set b [stage_net $slice $b]
+        set partner($a) $b
+        set partner($b) $a
+    }
+}
+
+# The array is laid out once without paint for the spans of its column lines, which set the channels.
+set painting 0
+set array_base 0
+draw_array
+set lower_tracks [pack [spans lower_drops]]
+set upper_tracks [pack [spans upper_drops column_drops]]
+set lower_count [expr {[tcl::mathfunc::max {*}[dict values $lower_tracks]] + 1}]
+set upper_count [expr {[tcl::mathfunc::max {*}[dict values $upper_tracks]] + 1}]
+set upper_base [expr {$lower_base + $lower_count * $track_pitch + 1.0}]
+set array_base [expr {$upper_base + $upper_count * $track_pitch + 6.0}]
+set riser_top [expr {$upper_base + $upper_count * $track_pitch + 0.5}]
+array unset column_drops
+set lower_drops(vss) [lrange $lower_drops(vss) 0 end-1]
+set painting 1
+draw_array
+
+# Tracks in m3; each drop is a m2 line ending on its track with a via2
+proc tracks {assignment base args} {
+    global track_pitch
+    set ys {}
+    foreach name $args {
+        upvar #0 $name drops
+        foreach net [array names drops] {
+            set y [expr {$base + 0.5 + [dict get $assignment $net] * $track_pitch}]
+            dict set ys $net $y
+            foreach drop $drops($net) {
+                lassign $drop x y0
+                if {$y0 eq "top"} {set y0 $::riser_top}
+                dict lappend xs $net $x
+                rect m2 [expr {$x - 0.1}] [expr {min($y, $y0)}] [expr {$x + 0.1}] [expr {max($y, $y0)}]
+                square m2 $x $y 0.38
+                square m2 $x $y0 0.38
+                square via2 $x $y 0.28
+            }
+        }
+    }
+    global partner
+    dict for {net list} $xs {
+        set list [lsort -real $list]
+        set left [lindex $list 0]
+        set right [lindex $list end]
+        if {[info exists partner($net)] && [dict exists $xs $partner($net)]} {
+            set other [lsort -real [dict get $xs $partner($net)]]
+            set missing [expr {([lindex $other end] - [lindex $other 0]) - ($right - $left)}]
+            if {$missing > 0} {
+                if {abs($left) > abs($right)} {set left [expr {$left - $missing}]} else {set right [expr {$right + $missing}]}
+            }
+        }
+        set y [dict get $ys $net]
+        rect m3 [expr {$left - 0.19}] [expr {$y - 0.17}] [expr {$right + 0.19}] [expr {$y + 0.17}]
+    }
+    return [list $ys $xs]
+}
+lassign [tracks $lower_tracks $lower_base lower_drops] lower_y lower_x
+lassign [tracks $upper_tracks $upper_base upper_drops column_drops] upper_y upper_x
+
+# port labels on their tracks
+set index 0
+foreach port $stage_ports {
+    if {[dict exists $lower_y $port]} {
+        set y [dict get $lower_y $port]
+        set x [lindex [lsort -real [dict get $lower_x $port]] 0]
+    } else {
+        set y [dict get $upper_y $port]
+        set x [lindex [lsort -real [dict get $upper_x $port]] 0]
+    }
+    box values [grid [expr {$x - 0.2}]] [grid [expr {$y - 0.2}]] [grid [expr {$x + 0.2}]] [grid [expr {$y + 0.2}]]
+    label $port c m3
+    port $port make [incr index]
+}
+
+select top cell
+puts "phebe_stage: [box values]"
+cd $out_dir
+save phebe_stage
+gds write phebe_stage
+quit -noprompt
