@@ -1,10 +1,11 @@
-# phebe_stage drawn in Magic: run as magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/phebe_stage.tcl
+# phebe_stage, two slices of one bit-stage; make layout runs it in Magic
 
-# MIM array
+# MIM array. The schematic's 0.9 um unit is under the kit's 1.0 um minimum (capm.1); CAP_UNIT=1.0 draws the
+# smallest legal unit for a DRC check of everything else.
 set cap_unit [expr {[info exists env(CAP_UNIT)] ? $env(CAP_UNIT) : 0.9}]
 set cap_rows 15
 set cap_pitch 2.5
-set trim_pitch 3.6
+set trim_pitch 3.8
 
 # sampler input switches
 set w_input_n 24
@@ -159,7 +160,14 @@ proc stage_net {slice net} {
 
 proc grid {v} {return [expr {round($v * 200.0)}]}
 
+# Devices are drawn in row coordinates; the upper row is the lower one turned upside down about y_origin.
+set y_origin 0.0
+set y_sign 1
+proc row_y_of {y} {return [expr {$::y_origin + $::y_sign * $y}]}
+
 proc rect {layer x1 y1 x2 y2} {
+    set y1 [row_y_of $y1]
+    set y2 [row_y_of $y2]
     if {$x1 > $x2} {set t $x1; set x1 $x2; set x2 $t}
     if {$y1 > $y2} {set t $y1; set y1 $y2; set y2 $t}
     if {!$::painting} return
@@ -179,23 +187,13 @@ proc via1_at {x y} {
     square via1 $x $y 0.26
 }
 
-# Vertical m2 drops to the tracks. A net that reaches the capacitor array has a track in the upper channel, and
-# its devices beyond the array rise straight to it. Under the array the column lines leave no room for that, so
-# there such a net also takes a lower track and a riser beside the array joins the two.
-array set lower_drops {}
-array set upper_drops {}
-array set column_drops {}
-set upper_nets {}
-proc drop {net x y} {
-    global upper_nets ring_edge needs_riser
-    if {$net ni $upper_nets} {
-        lappend ::lower_drops($net) [list $x $y]
-    } elseif {abs($x) > $ring_edge} {
-        lappend ::upper_drops($net) [list $x $y]
-    } else {
-        lappend ::lower_drops($net) [list $x $y]
-        set needs_riser($net) 1
-    }
+# Vertical drops onto the m3 tracks of a channel: m2 from the devices of the row beside it, m4 from the array.
+# Every row has its channel between it and the array.
+set channel B
+array set drops_B {}
+array set drops_T {}
+proc drop {net x y {layer m2}} {
+    lappend ::drops_$::channel\($net) [list $x [row_y_of $y] $layer]
 }
 
 proc fingers {kind w} {
@@ -324,6 +322,47 @@ proc body_drop {net x} {
     drop $net $x -1.125
 }
 
+proc well_section {slice body names x dir} {
+    global finger_p
+    lassign [section $slice $names $x $dir] tap end
+    body_drop $body $tap
+    if {$body eq "vss"} {
+        tap_strip ptap vss $x $end
+    } else {
+        tap_strip ntap vdd $x $end
+        rect nwell [expr {$x - $dir * 0.3}] -1.7 [expr {$end + $dir * 0.3}] [expr {$finger_p + 0.5}]
+    }
+    return $end
+}
+
+# Isolated p-well for the switches at vcm of both slices, in a deep n-well whose n-well ring is tied to vdd
+proc isolated_well {left right} {
+    global finger_n axis_gap
+    tap_strip ptap vcm $left $right
+    body_drop vcm [expr {-$axis_gap + 0.2}]
+    body_drop vcm [expr {$axis_gap - 0.2}]
+    set dn_left [expr {$left - 1.6}]
+    set dn_right [expr {$right + 1.6}]
+    set dn_bottom -3.2
+    set dn_top [expr {$finger_n + 2.0}]
+    rect dnwell $dn_left $dn_bottom $dn_right $dn_top
+    rect pwell $dn_left $dn_bottom $dn_right $dn_top
+    foreach {xa xb} [list [expr {$dn_left - 0.45}] [expr {$dn_left + 1.05}] [expr {$dn_right - 1.05}] [expr {$dn_right + 0.45}]] {
+        rect nwell $xa [expr {$dn_bottom - 0.45}] $xb [expr {$dn_top + 0.45}]
+    }
+    rect nwell [expr {$dn_left - 0.45}] [expr {$dn_bottom - 0.45}] [expr {$dn_right + 0.45}] [expr {$dn_bottom + 1.05}]
+    rect nwell [expr {$dn_left - 0.45}] [expr {$dn_top - 1.05}] [expr {$dn_right + 0.45}] [expr {$dn_top + 0.45}]
+    foreach x [list [expr {$dn_left + 0.3}] [expr {$dn_right - 0.3}]] {
+        rect nsubdiff [expr {$x - 0.285}] [expr {$dn_bottom + 0.3}] [expr {$x + 0.285}] [expr {$dn_top - 0.3}]
+        rect nsc [expr {$x - 0.165}] [expr {$dn_bottom + 0.42}] [expr {$x + 0.165}] [expr {$dn_top - 0.42}]
+        rect li [expr {$x - 0.165}] [expr {$dn_bottom + 0.34}] [expr {$x + 0.165}] [expr {$dn_top - 0.34}]
+        rect mcon [expr {$x - 0.165}] [expr {$dn_bottom + 0.42}] [expr {$x + 0.165}] [expr {$dn_top - 0.42}]
+        rect m1 [expr {$x - 0.195}] [expr {$dn_bottom + 0.36}] [expr {$x + 0.195}] [expr {$dn_top - 0.36}]
+        via1_at $x [expr {$dn_top - 0.6}]
+        drop vdd $x [expr {$dn_top - 0.6}]
+    }
+}
+
 # Capacitor array. Columns of 15 units run outward from the axis, the hi slice mirroring the lo slice. The signal
 # and threshold pairs interleave in groups of four so that every centroid lies within 0.6 column of the others,
 # and no column stands beside its partner of the other polarity, whose bottom plate swings the other way.
@@ -336,10 +375,10 @@ set column_nets {
     dp {cip vtl} dn {cin vtl} tp {crp {plate_p3 plate_p2 plate_p1 plate_p0}} tn {crn {plate_n3 plate_n2 plate_n1 plate_n0}}
     sp {sig_top_p bp} sn {sig_top_n bn} hp {thr_top_p thr_bottom_p} hn {thr_top_n thr_bottom_n}
 }
-# trim segments from the bottom: bit 3 to bit 0, with the row that holds each via to its line
-set trim_segments {{0 7 1 0.52} {8 11 9 0} {12 13 13 -0.52} {14 14 -1 -1.04}}
+# trim segments from the bottom, bit 3 to bit 0: rows, the row above the via to its line (-1: beside the last
+# unit), and the line's offset from the column centre
+set trim_segments {{0 7 1 1.04} {8 11 9 0.35} {12 13 13 -0.35} {14 14 -1 -1.04}}
 
-# column centres
 set column_x(lo) {}
 set column_x(hi) {}
 foreach {slice dir} {lo -1 hi 1} {
@@ -356,12 +395,8 @@ foreach {slice dir} {lo -1 hi 1} {
     set side_x($slice) [expr {$x + $dir * ($previous + $cap_pitch / 2.0)}]
 }
 
-load phebe_stage
-snap internal
-set half [expr {$cap_unit / 2.0}]
-set plate [expr {$half + 0.14}]
+set plate [expr {$cap_unit / 2.0 + 0.14}]
 set device_top [expr {$finger_p + 0.6}]
-set lower_base [expr {$device_top + 1.2}]
 set track_pitch 1.2
 
 proc unit {x y} {
@@ -380,91 +415,104 @@ proc dummy {x y dx dy} {
     square via3 $vx $vy 0.32
 }
 
-proc row_y {row} {
+proc cap_y {row} {
     global array_base cap_pitch
     return [expr {$array_base + $row * $cap_pitch}]
 }
 
+# A bottom-plate line runs in m2 under its column and the dummy row, and turns to m4 on a m3 pad clear of the
+# MIM; neighbouring lines of a trim column turn at two heights.
+proc bottom_exit {net x via_y level} {
+    set y [expr {$::transition_y - 1.3 * $level}]
+    square m2 $x $via_y 0.38
+    rect m2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] $via_y
+    square m2 $x $y 0.38
+    square via2 $x $y 0.28
+    rect m3 [expr {$x - 0.22}] [expr {$y - 0.2}] [expr {$x + 0.22}] [expr {$y + 0.75}]
+    square via3 $x [expr {$y + 0.5}] 0.32
+    lappend ::drops_B($net) [list $x [expr {$y + 0.5}] m4]
+}
+
 proc draw_array {} {
     global column_kinds column_x column_nets cap_rows cap_pitch trim_segments plate side_x transition_y
-    set bottom_dummy_y [row_y -1]
-    set transition_y [expr {$bottom_dummy_y - 2.3}]
+    set bottom_dummy_y [cap_y -1]
+    set top_dummy_y [cap_y $cap_rows]
+    set last_row [cap_y [expr {$cap_rows - 1}]]
+    set transition_y [expr {$bottom_dummy_y - 2.7}]
 
-    # Column: units, top-plate strip in m4 taken to m2 below the dummy row, bottom plates taken to m2 lines that
-    # run under the column. Vias to m2 sit between units because via2 must keep 0.1 um from the MIM.
     foreach {slice dir} {lo -1 hi 1} {
         foreach kind $column_kinds x $column_x($slice) {
             lassign [dict get $column_nets $kind] top bottoms
-            set top [stage_net $slice $top]
-            for {set row 0} {$row < $cap_rows} {incr row} {unit $x [row_y $row]}
-            rect m4 [expr {$x - 0.35}] [expr {$transition_y + 0.05}] [expr {$x + 0.35}] [expr {[row_y [expr {$cap_rows - 1}]] + 0.35}]
+            for {set row 0} {$row < $cap_rows} {incr row} {unit $x [cap_y $row]}
+
+            # top plates: a m4 strip over the column, carried up to the upper channel
+            rect m4 [expr {$x - 0.35}] [expr {[cap_y 0] - 0.35}] [expr {$x + 0.35}] [expr {$last_row + 0.35}]
+            lappend ::drops_T([stage_net $slice $top]) [list $x $last_row m4]
+
+            # bottom plates; via2 keeps 0.1 um from the MIM, so the vias sit between units or on side tabs
             if {[string match t? $kind]} {
-                set top_offset [expr {$dir * 1.04}]
-                foreach segment $trim_segments bottom $bottoms {
+                foreach segment $trim_segments bottom $bottoms level {0 1 0 1} {
                     lassign $segment first last via_row offset
-                    set offset [expr {$dir * $offset}]
-                    set bottom [stage_net $slice $bottom]
-                    rect m3 [expr {$x - 0.75}] [expr {[row_y $first] - $plate}] [expr {$x + 0.75}] [expr {[row_y $last] + $plate}]
+                    set line_x [expr {$x + $dir * $offset}]
+                    rect m3 [expr {$x - 0.75}] [expr {[cap_y $first] - $plate}] [expr {$x + 0.75}] [expr {[cap_y $last] + $plate}]
                     if {$via_row < 0} {
-                        set via_y [row_y $last]
-                        rect m3 $x [expr {$via_y - 0.3}] [expr {$x + $offset - $dir * 0.165}] [expr {$via_y + 0.3}]
+                        set via_y [cap_y $last]
                     } else {
-                        set via_y [expr {[row_y $via_row] - $cap_pitch / 2.0}]
+                        set via_y [expr {[cap_y $via_row] - $cap_pitch / 2.0}]
                     }
-                    square via2 [expr {$x + $offset}] $via_y 0.28
-                    column_drop $bottom [expr {$x + $offset}] $via_y
+                    if {abs($offset) > 0.4} {
+                        rect m3 $x [expr {$via_y - 0.3}] [expr {$line_x + $dir * ($offset > 0 ? 0.22 : -0.22)}] [expr {$via_y + 0.3}]
+                    }
+                    square via2 $line_x $via_y 0.28
+                    bottom_exit [stage_net $slice $bottom] $line_x $via_y $level
                 }
             } else {
-                set top_offset [expr {$dir * 0.36}]
-                set bottom [stage_net $slice $bottoms]
-                rect m3 [expr {$x - $plate}] [expr {[row_y 0] - $plate}] [expr {$x + $plate}] [expr {[row_y [expr {$cap_rows - 1}]] + $plate}]
-                set via_y [expr {[row_y 1] - $cap_pitch / 2.0}]
-                square via2 [expr {$x - $top_offset}] $via_y 0.28
-                column_drop $bottom [expr {$x - $top_offset}] $via_y
+                rect m3 [expr {$x - $plate}] [expr {[cap_y 0] - $plate}] [expr {$x + $plate}] [expr {$last_row + $plate}]
+                set via_y [expr {[cap_y 1] - $cap_pitch / 2.0}]
+                square via2 $x $via_y 0.28
+                bottom_exit [stage_net $slice $bottoms] $x $via_y 0
             }
-
-            # top plate: m4 to a m3 pad under the dummy row, then to m2
-            rect m3 [expr {$x - $dir * 0.2}] [expr {$transition_y - 0.28}] [expr {$x + $top_offset + $dir * 0.19}] [expr {$transition_y + 0.45}]
-            square via3 $x [expr {$transition_y + 0.25}] 0.32
-            square via2 [expr {$x + $top_offset}] [expr {$transition_y - 0.1}] 0.28
-            column_drop $top [expr {$x + $top_offset}] [expr {$transition_y - 0.1}]
         }
     }
 
-    # Dummy ring, every unit strapped top to bottom and the ring tied to vss
+    # Dummy ring, every unit strapped top to bottom and the ring tied to vss. In the top and bottom rows the
+    # dummies stand between the columns, where the column lines do not pass.
     set ring_left [expr {$side_x(lo) - 1.0}]
     set ring_right [expr {$side_x(hi) + 1.0}]
-    set top_dummy_y [row_y $cap_rows]
     rect m3 $ring_left [expr {$bottom_dummy_y - 1.0}] $ring_right [expr {$bottom_dummy_y + $plate}]
     rect m3 $ring_left [expr {$top_dummy_y - $plate}] $ring_right [expr {$top_dummy_y + 1.0}]
     foreach {slice dir} {lo -1 hi 1} {
         set xs $side_x($slice)
         rect m3 [expr {$xs - $dir * $plate}] [expr {$bottom_dummy_y - 1.0}] [expr {$xs + $dir * 1.0}] [expr {$top_dummy_y + 1.0}]
-        for {set row -1} {$row <= $cap_rows} {incr row} {dummy $xs [row_y $row] $dir 0}
+        for {set row -1} {$row <= $cap_rows} {incr row} {dummy $xs [cap_y $row] $dir 0}
         set columns $column_x($slice)
-        foreach x $columns {dummy $x $top_dummy_y 0 1}
         for {set i 1} {$i < [llength $columns]} {incr i} {
-            dummy [expr {([lindex $columns $i] + [lindex $columns [expr {$i - 1}]]) / 2.0}] $bottom_dummy_y 0 -1
+            set middle [expr {([lindex $columns $i] + [lindex $columns [expr {$i - 1}]]) / 2.0}]
+            dummy $middle $bottom_dummy_y 0 -1
+            dummy $middle $top_dummy_y 0 1
         }
     }
     dummy 0 $bottom_dummy_y 0 -1
-    rect m3 -0.3 [expr {$bottom_dummy_y - 1.6}] 0.3 [expr {$bottom_dummy_y - 0.9}]
-    square via2 0 [expr {$bottom_dummy_y - 1.4}] 0.28
-    lappend ::lower_drops(vss) [list 0 [expr {$bottom_dummy_y - 1.4}]]
+    dummy 0 $top_dummy_y 0 1
+    rect m3 -0.3 [expr {$bottom_dummy_y - 1.7}] 0.3 [expr {$bottom_dummy_y - 0.9}]
+    rect m4 -0.225 [expr {$bottom_dummy_y - 1.7}] 0.225 [expr {$bottom_dummy_y - 0.9}]
+    square via3 0 [expr {$bottom_dummy_y - 1.45}] 0.32
+    lappend ::drops_B(vss) [list 0 [expr {$bottom_dummy_y - 1.45}] m4]
 }
 
 load phebe_stage
 snap internal
+set painting 1
 
-# Device row, from the axis outward in each half: the switches at vcm in an isolated p-well, the sampler's NMOS
-# and PMOS, the comparator core, and the trim switches. The hi slice mirrors the lo slice.
 set device_table {}
 foreach device [concat $sampler_devices $comparator_devices] {
     dict set device_table [lindex $device 0] [lrange $device 1 end]
 }
-set iso_devices {}
+set bottom_vcm_devices {mvp mvn mhp mhn}
+set top_vcm_devices {}
 foreach device $sampler_devices {
-    if {[lindex $device end] eq "vcm"} {lappend iso_devices [lindex $device 0]}
+    set name [lindex $device 0]
+    if {[lindex $device end] eq "vcm" && $name ni $bottom_vcm_devices} {lappend top_vcm_devices $name}
 }
 set trim_n {}
 set trim_p {}
@@ -472,11 +520,15 @@ for {set bit 0} {$bit < 4} {incr bit} {
     lappend trim_n min$bit monp$bit moffp$bit monn$bit moffn$bit
     lappend trim_p mip$bit
 }
-set sections [list \
+# The devices driven by top sit nearest the axis, where its riser is, because a slow fall of top would let
+# the top plates open after the input switches.
+set lower_sections [list \
+    vss {msbn mupl mdnh muph mdnl} \
+    vdd {msbp mtbp} \
     vss {minp minn mcnp mcnn mtnp mtnn} \
     vdd {mipp mipn mcpp mcpn mtpp mtpn} \
-    vss [concat {muph mupl mdnh mdnl mspu mspd msnu msnd msbn mtbn} $trim_n] \
-    vdd [concat {msbp mtbp} $trim_p] \
+    vss [concat {mspu mspd msnu msnd mtbn} $trim_n] \
+    vdd $trim_p \
 ]
 
 # Comparator core, mirrored about its own axis so that each node of the pair sees the same wiring. The tail
@@ -486,94 +538,54 @@ set core_p_inner {mpln mrln mrin mbpn}
 set core_n_outer {mtail/2 mksp msp mrn mkrn mbnp mnlp}
 set core_p_outer {mplp mrlp mrip mbpp}
 set axis_gap 1.0
-set painting 1
 
-# nets of the array, and the x of its column lines
-foreach slice {lo hi} {
-    foreach {kind nets} $column_nets {
-        foreach net [concat [lindex $nets 0] [lindex $nets 1]] {
-            set net [stage_net $slice $net]
-            if {$net ni $upper_nets} {lappend upper_nets $net}
+# Lower row, from the axis outward in each half: the bottom-plate switches at vcm, the trim step drivers, the
+# sampler's input and threshold switches, and the trim switches. Its channel takes the bottom plates.
+proc lower_row {} {
+    global bottom_vcm_devices lower_sections axis_gap row_extent
+    set ::channel B
+    set ::y_origin 0.0
+    set ::y_sign 1
+    foreach {slice dir} {lo -1 hi 1} {
+        lassign [section $slice $bottom_vcm_devices [expr {$dir * $axis_gap}] $dir] tap iso_end($slice)
+        set x [expr {$iso_end($slice) + $dir * 2.8}]
+        foreach {body names} $lower_sections {
+            set x [expr {[well_section $slice $body $names $x $dir] + $dir * 1.5}]
         }
+        set row_extent(B,$slice) $x
     }
+    isolated_well [expr {$iso_end(lo) - 0.2}] [expr {$iso_end(hi) + 0.2}]
 }
-proc column_drop {net x y} {
-    lappend ::column_drops($net) [list $x $y]
-}
-set ring_edge [expr {abs($side_x(lo)) + 2.0}]
-set riser_count 22
 
-proc well_section {slice body names x dir} {
-    global finger_p
-    lassign [section $slice $names $x $dir] tap end
-    body_drop $body $tap
-    if {$body eq "vss"} {
-        tap_strip ptap vss $x $end
-    } else {
-        tap_strip ntap vdd $x $end
-        rect nwell [expr {$x - $dir * 0.3}] -1.7 [expr {$end + $dir * 0.3}] [expr {$finger_p + 0.5}]
+# Upper row, upside down above the array: the top-plate, folding and reset switches at vcm, then the
+# comparator core. Its channel takes the top plates and the comparator inputs.
+proc upper_row {origin} {
+    global top_vcm_devices core_n_inner core_p_inner core_n_outer core_p_outer axis_gap row_extent
+    set ::channel T
+    set ::y_origin $origin
+    set ::y_sign -1
+    foreach {slice dir} {lo -1 hi 1} {
+        lassign [section $slice $top_vcm_devices [expr {$dir * $axis_gap}] $dir] tap iso_end($slice)
+
+        # the core's inner n-well keeps 4.5 um from the deep n-well
+        set inner [expr {$iso_end($slice) + $dir * 7.0}]
+        set p_width [section_width $core_p_inner]
+        set axis [expr {$inner + $dir * ($p_width + 1.5 + [section_width $core_n_inner])}]
+        well_section $slice vss $core_n_inner $axis [expr {-$dir}]
+        well_section $slice vdd $core_p_inner [expr {$inner + $dir * $p_width}] [expr {-$dir}]
+        set end [well_section $slice vss $core_n_outer $axis $dir]
+        tap_strip ptap vss [expr {$axis - $dir}] [expr {$axis + $dir}]
+        set x [expr {$end + $dir * 1.5}]
+        set row_extent(T,$slice) [expr {[well_section $slice vdd $core_p_outer $x $dir] + $dir * 1.5}]
     }
-    return $end
-}
-
-foreach {slice dir} {lo -1 hi 1} {
-    lassign [section $slice $iso_devices [expr {$dir * $axis_gap}] $dir] iso_tap iso_end($slice)
-    set x [expr {$iso_end($slice) + $dir * 2.8}]
-    foreach {body names} [lrange $sections 0 3] {
-        if {![info exists riser_start($slice)] && abs($x) > $ring_edge} {
-            set riser_start($slice) $x
-            set x [expr {$x + $dir * ($riser_count * 0.6 + 0.5)}]
-        }
-        set x [expr {[well_section $slice $body $names $x $dir] + $dir * 1.5}]
-    }
-    if {![info exists riser_start($slice)]} {error "the row does not clear the array before the comparator"}
-
-    # the core's inner n-well joins the sampler's
-    set inner [expr {$x - $dir}]
-    set p_width [section_width $core_p_inner]
-    set axis [expr {$inner + $dir * ($p_width + 1.5 + [section_width $core_n_inner])}]
-    set core_axis($slice) $axis
-    well_section $slice vss $core_n_inner $axis [expr {-$dir}]
-    well_section $slice vdd $core_p_inner [expr {$inner + $dir * $p_width}] [expr {-$dir}]
-    set end [well_section $slice vss $core_n_outer $axis $dir]
-    tap_strip ptap vss [expr {$axis - $dir}] [expr {$axis + $dir}]
-    set x [expr {$end + $dir * 1.5}]
-    set x [expr {[well_section $slice vdd $core_p_outer $x $dir] + $dir * 1.5}]
-
-    foreach {body names} [lrange $sections 4 end] {
-        set x [expr {[well_section $slice $body $names $x $dir] + $dir * 1.5}]
-    }
-}
-
-# Isolated p-well for both slices' switches at vcm, in one deep n-well whose n-well ring is tied to vdd
-set iso_left [expr {$iso_end(lo) - 0.2}]
-set iso_right [expr {$iso_end(hi) + 0.2}]
-tap_strip ptap vcm $iso_left $iso_right
-body_drop vcm [expr {-$axis_gap + 0.2}]
-body_drop vcm [expr {$axis_gap - 0.2}]
-set dn_left [expr {$iso_left - 1.6}]
-set dn_right [expr {$iso_right + 1.6}]
-set dn_bottom -3.2
-set dn_top [expr {$finger_n + 2.0}]
-rect dnwell $dn_left $dn_bottom $dn_right $dn_top
-rect pwell $dn_left $dn_bottom $dn_right $dn_top
-foreach {xa xb} [list [expr {$dn_left - 0.45}] [expr {$dn_left + 1.05}] [expr {$dn_right - 1.05}] [expr {$dn_right + 0.45}]] {
-    rect nwell $xa [expr {$dn_bottom - 0.45}] $xb [expr {$dn_top + 0.45}]
-}
-rect nwell [expr {$dn_left - 0.45}] [expr {$dn_bottom - 0.45}] [expr {$dn_right + 0.45}] [expr {$dn_bottom + 1.05}]
-rect nwell [expr {$dn_left - 0.45}] [expr {$dn_top - 1.05}] [expr {$dn_right + 0.45}] [expr {$dn_top + 0.45}]
-foreach x [list [expr {$dn_left + 0.3}] [expr {$dn_right - 0.3}]] {
-    rect nsubdiff [expr {$x - 0.285}] [expr {$dn_bottom + 0.3}] [expr {$x + 0.285}] [expr {$dn_top - 0.3}]
-    rect nsc [expr {$x - 0.165}] [expr {$dn_bottom + 0.42}] [expr {$x + 0.165}] [expr {$dn_top - 0.42}]
-    rect li [expr {$x - 0.165}] [expr {$dn_bottom + 0.34}] [expr {$x + 0.165}] [expr {$dn_top - 0.34}]
-    rect mcon [expr {$x - 0.165}] [expr {$dn_bottom + 0.42}] [expr {$x + 0.165}] [expr {$dn_top - 0.42}]
-    rect m1 [expr {$x - 0.195}] [expr {$dn_bottom + 0.36}] [expr {$x + 0.195}] [expr {$dn_top - 0.36}]
-    via1_at $x [expr {$dn_top - 0.6}]
-    drop vdd $x [expr {$dn_top - 0.6}]
+    isolated_well [expr {$iso_end(lo) - 0.2}] [expr {$iso_end(hi) + 0.2}]
+    set ::channel B
+    set ::y_origin 0.0
+    set ::y_sign 1
 }
 
 # Track assignment: shortest spans first, each on the lowest track where it fits, so the local nets of a
-# block take the tracks nearest its devices. The two nets of a pair share a track. Returns net -> track index.
+# block take the tracks nearest its devices. The two nets of a pair share a track where their spans allow.
 proc pack {spans} {
     global partner
     set tracks {}
@@ -611,29 +623,28 @@ proc pack {spans} {
     return $assignment
 }
 
-proc spans {args} {
-    set xs {}
-    foreach name $args {
-        upvar #0 $name drops
-        foreach net [array names drops] {
-            foreach drop $drops($net) {dict lappend xs $net [lindex $drop 0]}
-        }
+# Span of each net's track. The shorter track of a pair is lengthened at its outer end to match the other.
+proc spans {name} {
+    upvar #0 $name drops
+    global partner
+    set ends {}
+    foreach net [array names drops] {
+        set xs [lsort -real [lmap drop $drops($net) {lindex $drop 0}]]
+        dict set ends $net [list [lindex $xs 0] [lindex $xs end]]
     }
     set spans {}
-    dict for {net list} $xs {
-        set list [lsort -real $list]
-        lappend spans [list $net [lindex $list 0] [lindex $list end] [expr {[lindex $list end] - [lindex $list 0]}]]
+    dict for {net span} $ends {
+        lassign $span left right
+        if {[info exists partner($net)] && [dict exists $ends $partner($net)]} {
+            lassign [dict get $ends $partner($net)] other_left other_right
+            set missing [expr {($other_right - $other_left) - ($right - $left)}]
+            if {$missing > 0} {
+                if {abs($left) > abs($right)} {set left [expr {$left - $missing}]} else {set right [expr {$right + $missing}]}
+            }
+        }
+        lappend spans [list $net $left $right [expr {$right - $left}]]
     }
     return $spans
-}
-
-# risers, the shared nets on the lo side
-foreach net [lsort [array names needs_riser]] {
-    set side [expr {[string match hi* $net] ? "hi" : "lo"}]
-    set dir [expr {$side eq "lo" ? -1 : 1}]
-    lappend lower_drops($net) [list $riser_start($side) top]
-    lappend upper_drops($net) [list $riser_start($side) top]
-    set riser_start($side) [expr {$riser_start($side) + $dir * 0.6}]
 }
 
 # pairs whose wiring should match
@@ -648,72 +659,100 @@ foreach slice {lo hi} {
     }
 }
 
-# The array is laid out once without paint for the spans of its column lines, which set the channels.
+# Rows, array and risers are first laid out without paint for the spans that set the two channels.
 set painting 0
 set array_base 0
+lower_row
+upper_row 0
 draw_array
-set lower_tracks [pack [spans lower_drops]]
-set upper_tracks [pack [spans upper_drops column_drops]]
+set riser_x [expr {min($row_extent(B,lo), $row_extent(T,lo), $side_x(lo)) - 1.0}]
+set risers {}
+foreach net [lsort [array names drops_T]] {
+    if {![info exists drops_B($net)]} continue
+    if {$net eq "top"} {
+        # top rises on the axis, under the dummy between the two middle columns
+        set x 0
+    } else {
+        set x $riser_x
+        set riser_x [expr {$riser_x - 0.6}]
+    }
+    lappend risers $net $x
+    lappend drops_B($net) [list $x riser m2]
+    lappend drops_T($net) [list $x riser m2]
+}
+set lower_tracks [pack [spans drops_B]]
+set upper_tracks [pack [spans drops_T]]
 set lower_count [expr {[tcl::mathfunc::max {*}[dict values $lower_tracks]] + 1}]
 set upper_count [expr {[tcl::mathfunc::max {*}[dict values $upper_tracks]] + 1}]
-set upper_base [expr {$lower_base + $lower_count * $track_pitch + 1.0}]
-set array_base [expr {$upper_base + $upper_count * $track_pitch + 6.0}]
-set riser_top [expr {$upper_base + $upper_count * $track_pitch + 0.5}]
-array unset column_drops
-set lower_drops(vss) [lrange $lower_drops(vss) 0 end-1]
-set painting 1
-draw_array
+set lower_base [expr {$device_top + 1.2}]
+set array_base [expr {$lower_base + $lower_count * $track_pitch + 8.0}]
+set upper_base [expr {[cap_y $cap_rows] + 2.5}]
+set upper_origin [expr {$upper_base + $upper_count * $track_pitch + 1.2 + $device_top}]
 
-# Tracks in m3; each drop is a m2 line ending on its track with a via2
-proc tracks {assignment base args} {
+array unset drops_B
+array unset drops_T
+set painting 1
+lower_row
+upper_row $upper_origin
+draw_array
+foreach {net x} $risers {
+    lappend drops_B($net) [list $x riser m2]
+    lappend drops_T($net) [list $x riser m2]
+}
+
+# Tracks in m3. An m2 drop lands with a via2, an m4 drop with a via3; a riser runs in m2 from its lower track
+# to its upper one.
+proc tracks {name assignment base} {
+    upvar #0 $name drops
     global track_pitch
     set ys {}
-    foreach name $args {
-        upvar #0 $name drops
-        foreach net [array names drops] {
-            set y [expr {$base + 0.5 + [dict get $assignment $net] * $track_pitch}]
-            dict set ys $net $y
-            foreach drop $drops($net) {
-                lassign $drop x y0
-                if {$y0 eq "top"} {set y0 $::riser_top}
-                dict lappend xs $net $x
+    foreach net [array names drops] {
+        set y [expr {$base + 0.5 + [dict get $assignment $net] * $track_pitch}]
+        dict set ys $net $y
+        foreach drop $drops($net) {
+            lassign $drop x y0 layer
+            if {$y0 eq "riser"} {
+                square via2 $x $y 0.28
+                square m2 $x $y 0.38
+                continue
+            }
+            if {$layer eq "m2"} {
                 rect m2 [expr {$x - 0.1}] [expr {min($y, $y0)}] [expr {$x + 0.1}] [expr {max($y, $y0)}]
                 square m2 $x $y 0.38
                 square m2 $x $y0 0.38
                 square via2 $x $y 0.28
+            } else {
+                rect m4 [expr {$x - 0.15}] [expr {min($y, $y0)}] [expr {$x + 0.15}] [expr {max($y, $y0)}]
+                square m4 $x $y 0.45
+                square m4 $x $y0 0.45
+                square via3 $x $y 0.32
             }
         }
     }
-    global partner
-    dict for {net list} $xs {
-        set list [lsort -real $list]
-        set left [lindex $list 0]
-        set right [lindex $list end]
-        if {[info exists partner($net)] && [dict exists $xs $partner($net)]} {
-            set other [lsort -real [dict get $xs $partner($net)]]
-            set missing [expr {([lindex $other end] - [lindex $other 0]) - ($right - $left)}]
-            if {$missing > 0} {
-                if {abs($left) > abs($right)} {set left [expr {$left - $missing}]} else {set right [expr {$right + $missing}]}
-            }
-        }
+    foreach span [spans $name] {
+        lassign $span net left right
         set y [dict get $ys $net]
-        rect m3 [expr {$left - 0.19}] [expr {$y - 0.17}] [expr {$right + 0.19}] [expr {$y + 0.17}]
+        rect m3 [expr {$left - 0.2}] [expr {$y - 0.2}] [expr {$right + 0.2}] [expr {$y + 0.2}]
     }
-    return [list $ys $xs]
+    return $ys
 }
-lassign [tracks $lower_tracks $lower_base lower_drops] lower_y lower_x
-lassign [tracks $upper_tracks $upper_base upper_drops column_drops] upper_y upper_x
+set lower_y [tracks drops_B $lower_tracks $lower_base]
+set upper_y [tracks drops_T $upper_tracks $upper_base]
+foreach {net x} $risers {
+    rect m2 [expr {$x - 0.1}] [dict get $lower_y $net] [expr {$x + 0.1}] [dict get $upper_y $net]
+}
 
 # port labels on their tracks
 set index 0
 foreach port $stage_ports {
     if {[dict exists $lower_y $port]} {
+        set name drops_B
         set y [dict get $lower_y $port]
-        set x [lindex [lsort -real [dict get $lower_x $port]] 0]
     } else {
+        set name drops_T
         set y [dict get $upper_y $port]
-        set x [lindex [lsort -real [dict get $upper_x $port]] 0]
     }
+    set x [lindex [lsort -real [lmap drop [set ${name}($port)] {lindex $drop 0}]] 0]
     box values [grid [expr {$x - 0.2}]] [grid [expr {$y - 0.2}]] [grid [expr {$x + 0.2}]] [grid [expr {$y + 0.2}]]
     label $port c m3
     port $port make [incr index]

@@ -19,7 +19,7 @@ LAYERS = [
 ]
 
 
-def main(gds, png, width=1600):
+def main(gds, png, width=1200):
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")

@@ -54,8 +54,9 @@ waited; a chain of plain delay cells started by stage 1's firing ends a search t
 ## Results
 
 Every figure below comes from the schematic (xschem leaf cells with junction areas and estimated wire loads, SPICE
-levels above, sky130_fd_sc_hd cells for the logic), simulated in ngspice with the kit's models; nothing is drawn or
-extracted yet, and there is no behavioural model yet. The run that made each figure is named beside it; `signoff sim`
+levels above, sky130_fd_sc_hd cells for the logic), simulated in ngspice with the kit's models, except the rows
+marked extracted, which come from the drawn phebe_stage; the converter still simulates the schematic stage, and
+there is no behavioural model yet. The run that made each figure is named beside it; `signoff sim`
 runs one bench of `signoff/phebe.toml` at one corner, and "signoff run" is `signoff run signoff/phebe.toml` as
 `.ci/run` runs it on a clean clone (89 minutes on eight cores). The converter decks set trtol=3: at ngspice's
 default the comparator latches regenerated in two or three time steps and the decisions followed the truncation
@@ -78,6 +79,9 @@ error, which made the codes dither at tt and ss_cold (`doc/notes/latch-time-step
 | 80 MS/s, tt, 0.8 Vpp: missing codes / fall-backs (stretch) | 0 / 0 | 0 | same run |
 | Range pin: codes off 1 and 30 at 0.9 of full scale, tt, 1.6 Vpp | 0 | 0 | signoff run, range |
 | Decision time at 5 mV from the trip point, ss_cold | 0.55 ns | 1.6 ns | signoff run, decision |
+| Same, on the drawn stage (extracted) | 1.335 ns | 1.6 ns | `signoff sim signoff/phebe_stage.toml decision --corner ss_cold` |
+| Drawn stage: DRC errors, KLayout / Magic (extracted layout) | 848 / 3392, all capm.1 on the 0.9 um MIM unit (open) | 0 | `signoff run signoff/phebe_stage.toml` |
+| Drawn stage: LVS, area, wiring capacitance (extracted) | match, 38,042 um2, 3,040 fF | match | same run |
 | Bisection on one threshold of each stage, ss_cold, 1.6 Vpp: codes off the two beside it / lost / timed out | 0 / 0 / 0, trip points within 0.12 LSB | 0 | `make review-r1` |
 | Charge-sharing gain, signal / residue / threshold, tt | 0.585 / 0.586 / 0.586 | at least 0.5, equal | `make review-r9` |
 | Sampler tracking time constant, worst of 0.4 V to 1.4 V, ss_cold / tt | 147 / 97 ps | 150 ps | `signoff sim review/review.toml tracking` |
@@ -102,8 +106,8 @@ samples (schematic, described in `doc/notes/latch-time-steps.md`), with each com
 puts the steady error that remains at stages 4 and 5: their inputs read 5 to 10 mV (0.8 Vpp) and up to 20 mV
 (1.6 Vpp) above the ideal, which moves transitions by up to half an LSB without reversing the codes.
 
-Rows that are not met, and parts not yet built (the calibration controller, the model, the drawn stage), stand in
-`signoff/pending` with their reasons.
+Rows that are not met, and parts not yet built (the calibration controller, the model, the drawn stage inside the
+converter), stand in `signoff/pending` with their reasons.
 
 ## Building and checking
 
@@ -116,6 +120,8 @@ sign-off; SIGNOFF OPEN means that everything that failed stands in `signoff/pend
 |---|---|
 | `make setup` | Installs the Python packages of `requirements.txt` with pip |
 | `make` | Netlists every xschem leaf cell into `build/xschem/` |
+| `make layout` | Draws phebe_stage in Magic into `build/layout/`, with the schematic LVS compares it against |
+| `make layout-plot` | Writes the layout picture `doc/plots/phebe_stage_layout.png` with KLayout's Python module |
 | `make sim` | Runs the converter on the 1.6 Vpp ramp at typical, prints the codes and writes `build/ramp_tt.png` |
 | `make check` | The test command: pytest, then `signoff run` on every configuration in `signoff/` |
 | `make review` | The design review runs, which write their results under `review/` |
@@ -129,8 +135,9 @@ sign-off; SIGNOFF OPEN means that everything that failed stands in `signoff/pend
 | `xschem/` | Leaf cells: phebe_comparator, phebe_sampler, phebe_ladder, phebe_residue |
 | `spice/` | Levels above: phebe_slice, phebe_msb, phebe_stage, phebe_sequencer, phebe_adc |
 | `benches/` | The ramp, decision and cal decks, the ramp's post script and the block decks |
+| `layout/` | The Magic script of phebe_stage and the layout picture script |
 | `phebe/` | Measurement code of the benches |
 | `tests/` | pytest tests, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `signoff/` | Sign-off configuration, the locked limits and the pending list |
+| `signoff/` | Sign-off configurations (the converter and the drawn stage), the locked limits and the pending list |
 | `review/` | Design review runs and their recorded results |
 | `doc/` | Design review table and notes on design failures |
