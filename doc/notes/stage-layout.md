@@ -59,6 +59,7 @@ All figures are from the extracted layout (capacitance only) except where the sc
 | Wiring capacitance | 3,040 fF (extracted) | | same run, phebe_stage.wiring_fF |
 | Decision time at 5 mV, ss_cold | 1.335 ns (extracted); 0.55 ns on the schematic | 1.6 ns | `signoff sim signoff/phebe_stage.toml decision --corner ss_cold` |
 | Trip point offset in the same run | -7.5 mV (extracted); -0.23 mV on the schematic | | same run |
+| Decision time at 5 mV, tt / ff_hot, for reference | 0.96 / 0.755 ns (extracted); 0.415 ns at tt on the schematic | | same command with `--corner tt` and `--corner ff_hot` |
 | Planted fault stage_bottom_plate_via | caught by lvs | caught | `signoff run signoff/phebe_stage.toml` |
 
 The configuration ends OPEN, with drc the only open check (`signoff/pending`). CPU time on this machine: `make -B
@@ -68,7 +69,8 @@ layout` 0.7 s, the decision run at ss_cold 29 s, and the whole `signoff run sign
 
 - The MIM unit is below the kit's minimum width (note on the MIM unit width). This is a schematic decision.
 - The extracted stage is slower than the schematic and its charge-sharing gain is lower (note on the extracted
-  stage's gain). The row holds at ss_cold with 0.27 ns to spare, and only that corner was run.
+  stage's gain). The row holds at ss_cold with 0.27 ns to spare. tt and ff_hot were run once for
+  reference, and no mismatch samples were run on the extracted stage.
 - signoff/phebe.toml does not name the layout yet, so the converter benches still simulate the schematic stage.
 - The script is not short (about 770 lines, a third of them the device table and sizes), and the block is 299 um by
   127 um, because every net gets a channel track. A hand-placed comparator core would shrink both.
