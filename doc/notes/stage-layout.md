@@ -5,7 +5,10 @@ phebe_stage is drawn by `layout/phebe_stage.tcl`, which `make layout` runs in Ma
 `spice/phebe_slice.sp` and `spice/phebe_stage.sp` into `build/layout/phebe_stage.spice`, the schematic that LVS
 compares against. That file leaves out the estimated wire loads (the CW capacitors), because the extraction now
 gives the real ones. Device sizes are variables at the top of the script, so a change of the sampler's input switch
-or top-plate short is one line there. The picture is `doc/plots/phebe_stage_layout.png` (`make layout-plot`).
+or top-plate short is one line there. The script paints its own transistors and MIM units instead of calling the
+kit's Magic generators: the MOS generator alternates the gate contacts of a multi-finger device above and below
+when L is under 0.26 um and leaves the fingers unstrapped, and the MIM generator starts at 2 um, while the array
+needs units that share one bottom plate per column. The picture is `doc/plots/phebe_stage_layout.png` (`make layout-plot`).
 
 ## Floorplan
 
