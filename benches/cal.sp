@@ -26,7 +26,7 @@ xrline src out 0 sky130_fd_pr__res_high_po w=5.73 l=1
 xcline out 0 sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 .ends
 xvtl vtl line level=0.1
-xvth vth line level=0.1625
+xvth vth line level=0.15
 
 * threshold line pair built like the ladder's threshold copies, at the stage-3 threshold or at zero
 vtp tpsrc 0 {0.9 + fs_vpp/16}

@@ -19,7 +19,7 @@ xladder vdd 0 vref rng vcm ladder_vtl ladder_vth s2p8 s2n8 s3tp s3tn s3p8 s3n8 s
 
 * trim taps near vss, built like the ladder's stage copies: 130 ohm of res_high_po and 0.5 pF
 vtlsrc tlsrc 0 0.1
-vthsrc thsrc 0 0.1625
+vthsrc thsrc 0 0.15
 xrtl tlsrc vtl 0 sky130_fd_pr__res_high_po w=5.73 l=1
 xrth thsrc vth 0 sky130_fd_pr__res_high_po w=5.73 l=1
 xctl vtl 0 sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7

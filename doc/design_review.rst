@@ -187,7 +187,8 @@ changed, and the run or test that covers it. Runs are make targets whose results
    * - C4
      - The charge-sharing gain was 0.34, so the comparator's offset reached the input three times larger.
      - serious
-     - Cs of 75 cells of cap_mim_m3_1 0.9 um x 0.9 um, the trim unit one cell of that array, smaller switch
+     - Cs of 60 cells of cap_mim_m3_1 1.0 um x 1.0 um (75 cells of 0.9 um until the drawn stage showed that unit under
+       the kit's minimum width), the trim unit one cell of that array, smaller switch
        junctions on the top node.
      - ``make review-offset``: the cal bench over 30 fixed-seed mismatch samples at tt. ``review/offset.txt`` on the
        second cut: 6.34 mV sigma over 60 comparators (under 7.5 mV), mean -1.07 mV, largest 18.4 mV, inside the
@@ -232,7 +233,7 @@ changed, and the run or test that covers it. Runs are make targets whose results
      - The cal bench prints trim_step_lo_mv and trim_step_hi_mv (first step), trim_average_lo_mv and
        trim_average_hi_mv, the larger of all four as trim_step_mv, and trim_range_mv. ``review/r4.txt``: first
        step 1.95 / 2.10 / 1.90 mV at tt / ss_cold / ff_hot, average 1.66 to 1.70 mV, under the 1.8 mV aim with a
-       unit of one Cs cell in 75. No row holds the step yet, since the nominal first step is already over the
+       unit of one Cs cell in 60. No row holds the step yet, since the nominal first step is already over the
        limit at ss_cold (pending rows project:review:R4 and C11).
    * - C9
      - A time-out of at most 8 ns at tt that tracks the search is under the 13 ns floor at ss_cold.
@@ -248,12 +249,13 @@ changed, and the run or test that covers it. Runs are make targets whose results
      - A 1 um2 trim unit against a differently drawn Cs moves the step with the MIM corner, and its mismatch puts
        3 % of comparators over 2 mV.
      - serious
-     - The trim unit is one cell of the Cs array and the far-plate step is 62.5 mV between ladder taps 8 and 13,
-       applied to both reference inputs in opposite directions, so the step is 2 Vs/75 = 1.67 mV.
+     - The trim unit is one cell of the Cs array and the far-plate step is 50 mV between ladder taps 8 and 12,
+       applied to both reference inputs in opposite directions, so the step is 2 Vs Cu/Cs, about 1.7 mV with the
+       edge capacitance of a 1.0 um unit (62.5 mV and 75 cells of 0.9 um before, ``doc/notes/mim-unit-width.md``).
      - The cal bench prints trim_step_lo_mv and trim_step_hi_mv (first step), trim_average_lo_mv and
        trim_average_hi_mv, the larger of all four as trim_step_mv, and trim_range_mv. ``review/r4.txt``: first
        step 1.95 / 2.10 / 1.90 mV at tt / ss_cold / ff_hot, average 1.66 to 1.70 mV, under the 1.8 mV aim with a
-       unit of one Cs cell in 75. No row holds the step yet, since the nominal first step is already over the
+       unit of one Cs cell in 60. No row holds the step yet, since the nominal first step is already over the
        limit at ss_cold (pending rows project:review:R4 and C11).
    * - C12
      - The ladder's 200 uA from 1.3 V is 260 uW, trim rails idle at zero trim save nothing once calibrated, and

@@ -153,7 +153,7 @@ C {devices/lab_pin.sym} 820 1200 0 0 {name=l83 lab=latch_n}
 C {devices/lab_pin.sym} 860 1200 0 1 {name=l84 lab=vss}
 T {three gates and wire} 800 1245 0 0 0.16 0.16 {}
 T {Trim rails} -40 1430 0 0 0.3 0.3 {}
-T {vtl and vth are ladder taps near vss, 62.5 mV apart, so every trim switch is an NMOS with full gate drive. The plates of refp and refn step in opposite directions, which keeps the step the same whichever side of vcm the reference inputs sit.} -40 1490 0 0 0.2 0.2 {}
+T {vtl and vth are ladder taps near vss, 50 mV apart, so every trim switch is an NMOS with full gate drive. The plates of refp and refn step in opposite directions, which keeps the step the same whichever side of vcm the reference inputs sit.} -40 1490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1580 0 0 {name=MSBP L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1550 0 1 {name=l85 lab=vdd}
 C {devices/lab_pin.sym} 20 1610 0 1 {name=l86 lab=step_b}
@@ -252,7 +252,7 @@ C {devices/lab_pin.sym} 860 2210 0 1 {name=l146 lab=vtl}
 C {devices/lab_pin.sym} 820 2180 0 0 {name=l147 lab=tm0_b}
 C {devices/lab_pin.sym} 860 2180 0 1 {name=l148 lab=vss}
 T {1 cell in 30 ps} 800 2225 0 0 0.16 0.16 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1120 2180 0 0 {name=CTP0 model=cap_mim_m3_1 W=0.9 L=0.9 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1120 2180 0 0 {name=CTP0 model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 2150 0 1 {name=l149 lab=refp}
 C {devices/lab_pin.sym} 1120 2210 0 1 {name=l150 lab=plate_p0}
 T {1 cell, one draw} 1080 2225 0 0 0.16 0.16 {}
@@ -268,7 +268,7 @@ C {devices/lab_pin.sym} 20 2430 0 1 {name=l156 lab=vtl}
 C {devices/lab_pin.sym} -20 2400 0 0 {name=l157 lab=tm0_b}
 C {devices/lab_pin.sym} 20 2400 0 1 {name=l158 lab=vss}
 T {1 cell in 30 ps} -40 2445 0 0 0.16 0.16 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 280 2400 0 0 {name=CTN0 model=cap_mim_m3_1 W=0.9 L=0.9 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 280 2400 0 0 {name=CTN0 model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 280 2370 0 1 {name=l159 lab=refn}
 C {devices/lab_pin.sym} 280 2430 0 1 {name=l160 lab=plate_n0}
 T {1 cell, one draw} 240 2445 0 0 0.16 0.16 {}
@@ -296,7 +296,7 @@ C {devices/lab_pin.sym} 1420 2430 0 1 {name=l174 lab=vtl}
 C {devices/lab_pin.sym} 1380 2400 0 0 {name=l175 lab=tm1_b}
 C {devices/lab_pin.sym} 1420 2400 0 1 {name=l176 lab=vss}
 T {2 cells in 30 ps} 1360 2445 0 0 0.16 0.16 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2620 0 0 {name=CTP1 model=cap_mim_m3_1 W=0.9 L=0.9 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2620 0 0 {name=CTP1 model=cap_mim_m3_1 W=1 L=1 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 0 2590 0 1 {name=l177 lab=refp}
 C {devices/lab_pin.sym} 0 2650 0 1 {name=l178 lab=plate_p1}
 T {2 cells, one draw} -40 2665 0 0 0.16 0.16 {}
@@ -312,7 +312,7 @@ C {devices/lab_pin.sym} 580 2650 0 1 {name=l184 lab=vtl}
 C {devices/lab_pin.sym} 540 2620 0 0 {name=l185 lab=tm1_b}
 C {devices/lab_pin.sym} 580 2620 0 1 {name=l186 lab=vss}
 T {2 cells in 30 ps} 520 2665 0 0 0.16 0.16 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 840 2620 0 0 {name=CTN1 model=cap_mim_m3_1 W=0.9 L=0.9 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 2620 0 0 {name=CTN1 model=cap_mim_m3_1 W=1 L=1 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 840 2590 0 1 {name=l187 lab=refn}
 C {devices/lab_pin.sym} 840 2650 0 1 {name=l188 lab=plate_n1}
 T {2 cells, one draw} 800 2665 0 0 0.16 0.16 {}
@@ -340,7 +340,7 @@ C {devices/lab_pin.sym} 300 2870 0 1 {name=l202 lab=vtl}
 C {devices/lab_pin.sym} 260 2840 0 0 {name=l203 lab=tm2_b}
 C {devices/lab_pin.sym} 300 2840 0 1 {name=l204 lab=vss}
 T {4 cells in 30 ps} 240 2885 0 0 0.16 0.16 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 560 2840 0 0 {name=CTP2 model=cap_mim_m3_1 W=0.9 L=0.9 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 560 2840 0 0 {name=CTP2 model=cap_mim_m3_1 W=1 L=1 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 560 2810 0 1 {name=l205 lab=refp}
 C {devices/lab_pin.sym} 560 2870 0 1 {name=l206 lab=plate_p2}
 T {4 cells, one draw} 520 2885 0 0 0.16 0.16 {}
@@ -356,7 +356,7 @@ C {devices/lab_pin.sym} 1140 2870 0 1 {name=l212 lab=vtl}
 C {devices/lab_pin.sym} 1100 2840 0 0 {name=l213 lab=tm2_b}
 C {devices/lab_pin.sym} 1140 2840 0 1 {name=l214 lab=vss}
 T {4 cells in 30 ps} 1080 2885 0 0 0.16 0.16 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 2840 0 0 {name=CTN2 model=cap_mim_m3_1 W=0.9 L=0.9 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 2840 0 0 {name=CTN2 model=cap_mim_m3_1 W=1 L=1 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 1400 2810 0 1 {name=l215 lab=refn}
 C {devices/lab_pin.sym} 1400 2870 0 1 {name=l216 lab=plate_n2}
 T {4 cells, one draw} 1360 2885 0 0 0.16 0.16 {}
@@ -384,7 +384,7 @@ C {devices/lab_pin.sym} 860 3090 0 1 {name=l230 lab=vtl}
 C {devices/lab_pin.sym} 820 3060 0 0 {name=l231 lab=tm3_b}
 C {devices/lab_pin.sym} 860 3060 0 1 {name=l232 lab=vss}
 T {8 cells in 30 ps} 800 3105 0 0 0.16 0.16 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1120 3060 0 0 {name=CTP3 model=cap_mim_m3_1 W=0.9 L=0.9 MF=8 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1120 3060 0 0 {name=CTP3 model=cap_mim_m3_1 W=1 L=1 MF=8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 3030 0 1 {name=l233 lab=refp}
 C {devices/lab_pin.sym} 1120 3090 0 1 {name=l234 lab=plate_p3}
 T {8 cells, one draw} 1080 3105 0 0 0.16 0.16 {}
@@ -400,17 +400,17 @@ C {devices/lab_pin.sym} 20 3310 0 1 {name=l240 lab=vtl}
 C {devices/lab_pin.sym} -20 3280 0 0 {name=l241 lab=tm3_b}
 C {devices/lab_pin.sym} 20 3280 0 1 {name=l242 lab=vss}
 T {8 cells in 30 ps} -40 3325 0 0 0.16 0.16 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 280 3280 0 0 {name=CTN3 model=cap_mim_m3_1 W=0.9 L=0.9 MF=8 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 280 3280 0 0 {name=CTN3 model=cap_mim_m3_1 W=1 L=1 MF=8 spiceprefix=X}
 C {devices/lab_pin.sym} 280 3250 0 1 {name=l243 lab=refn}
 C {devices/lab_pin.sym} 280 3310 0 1 {name=l244 lab=plate_n3}
 T {8 cells, one draw} 240 3325 0 0 0.16 0.16 {}
 T {Dummies} -40 3510 0 0 0.3 0.3 {}
 T {inp and inn carry 15 cells each to vtl, so all four inputs load their top plates alike.} -40 3570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 3660 0 0 {name=CDP model=cap_mim_m3_1 W=0.9 L=0.9 MF=15 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 3660 0 0 {name=CDP model=cap_mim_m3_1 W=1 L=1 MF=15 spiceprefix=X}
 C {devices/lab_pin.sym} 0 3630 0 1 {name=l245 lab=inp}
 C {devices/lab_pin.sym} 0 3690 0 1 {name=l246 lab=vtl}
 T {15 cells} -40 3705 0 0 0.16 0.16 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 280 3660 0 0 {name=CDN model=cap_mim_m3_1 W=0.9 L=0.9 MF=15 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 280 3660 0 0 {name=CDN model=cap_mim_m3_1 W=1 L=1 MF=15 spiceprefix=X}
 C {devices/lab_pin.sym} 280 3630 0 1 {name=l247 lab=inn}
 C {devices/lab_pin.sym} 280 3690 0 1 {name=l248 lab=vtl}
 T {15 cells} 240 3705 0 0 0.16 0.16 {}

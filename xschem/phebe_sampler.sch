@@ -62,10 +62,10 @@ C {devices/lab_pin.sym} 1140 -10 0 1 {name=l18 lab=vcm}
 C {devices/lab_pin.sym} 1100 -40 0 0 {name=l19 lab=vcm_on}
 C {devices/lab_pin.sym} 1140 -40 0 1 {name=l20 lab=vcm}
 T {settled before stage 3 fires} 1080 5 0 0 0.16 0.16 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 -40 0 0 {name=CSP model=cap_mim_m3_1 W=0.9 L=0.9 MF=75 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 -40 0 0 {name=CSP model=cap_mim_m3_1 W=1 L=1 MF=60 spiceprefix=X}
 C {devices/lab_pin.sym} 1400 -70 0 1 {name=l21 lab=sig_top_p}
 C {devices/lab_pin.sym} 1400 -10 0 1 {name=l22 lab=bp}
-T {75 cells, g over 0.5 at ff_hot} 1360 5 0 0 0.16 0.16 {}
+T {60 cells, g over 0.5 at ff_hot} 1360 5 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 180 0 0 {name=MTP L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 150 0 1 {name=l23 lab=sig_top_p}
 C {devices/lab_pin.sym} 20 210 0 1 {name=l24 lab=vcm}
@@ -102,10 +102,10 @@ C {devices/lab_pin.sym} 1420 210 0 1 {name=l44 lab=vcm}
 C {devices/lab_pin.sym} 1380 180 0 0 {name=l45 lab=vcm_on}
 C {devices/lab_pin.sym} 1420 180 0 1 {name=l46 lab=vcm}
 T {settled before stage 3 fires} 1360 225 0 0 0.16 0.16 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 400 0 0 {name=CSN model=cap_mim_m3_1 W=0.9 L=0.9 MF=75 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 400 0 0 {name=CSN model=cap_mim_m3_1 W=1 L=1 MF=60 spiceprefix=X}
 C {devices/lab_pin.sym} 0 370 0 1 {name=l47 lab=sig_top_n}
 C {devices/lab_pin.sym} 0 430 0 1 {name=l48 lab=bn}
-T {75 cells, g over 0.5 at ff_hot} -40 445 0 0 0.16 0.16 {}
+T {60 cells, g over 0.5 at ff_hot} -40 445 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 280 400 0 0 {name=MTN L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 300 370 0 1 {name=l49 lab=sig_top_n}
 C {devices/lab_pin.sym} 300 430 0 1 {name=l50 lab=vcm}
@@ -175,7 +175,7 @@ C {devices/lab_pin.sym} 580 1150 0 1 {name=l90 lab=vcm}
 C {devices/lab_pin.sym} 540 1120 0 0 {name=l91 lab=hold}
 C {devices/lab_pin.sym} 580 1120 0 1 {name=l92 lab=vcm}
 T {as the signal pair's vcm switch} 520 1165 0 0 0.16 0.16 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 840 1120 0 0 {name=CTP model=cap_mim_m3_1 W=0.9 L=0.9 MF=75 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 1120 0 0 {name=CTP model=cap_mim_m3_1 W=1 L=1 MF=60 spiceprefix=X}
 C {devices/lab_pin.sym} 840 1090 0 1 {name=l93 lab=thr_top_p}
 C {devices/lab_pin.sym} 840 1150 0 1 {name=l94 lab=thr_bottom_p}
 T {as the signal pair} 800 1165 0 0 0.16 0.16 {}
@@ -203,7 +203,7 @@ C {devices/lab_pin.sym} 300 1370 0 1 {name=l108 lab=vcm}
 C {devices/lab_pin.sym} 260 1340 0 0 {name=l109 lab=hold}
 C {devices/lab_pin.sym} 300 1340 0 1 {name=l110 lab=vcm}
 T {as the signal pair's vcm switch} 240 1385 0 0 0.16 0.16 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 560 1340 0 0 {name=CTN model=cap_mim_m3_1 W=0.9 L=0.9 MF=75 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 560 1340 0 0 {name=CTN model=cap_mim_m3_1 W=1 L=1 MF=60 spiceprefix=X}
 C {devices/lab_pin.sym} 560 1310 0 1 {name=l111 lab=thr_top_n}
 C {devices/lab_pin.sym} 560 1370 0 1 {name=l112 lab=thr_bottom_n}
 T {as the signal pair} 520 1385 0 0 0.16 0.16 {}

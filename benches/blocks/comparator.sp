@@ -19,7 +19,7 @@ xvcm vcm line level=0.9
 xtp tp line level={0.9 + t_diff/2}
 xtn tn line level={0.9 - t_diff/2}
 xvtl vtl line level=0.1
-xvth vth line level=0.1625
+xvth vth line level=0.15
 
 vvip vip_src 0 {0.9 + x_diff/2}
 vvin vin_src 0 {0.9 - x_diff/2}

@@ -18,7 +18,7 @@ xcline out 0 sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 .ends
 xvcm vcm line level=0.9
 xvtl vtl line level=0.1
-xvth vth line level=0.1625
+xvth vth line level=0.15
 xlp lp line level={0.9 + line_step}
 xln ln line level={0.9 - line_step}
 xlidle lidle line level=0.95

@@ -22,7 +22,7 @@ xtn tn line level={0.9 - t_diff/2}
 xlp lp line level={0.9 + r_line}
 xln ln line level={0.9 - r_line}
 xvtl vtl line level=0.1
-xvth vth line level=0.1625
+xvth vth line level=0.15
 xlidle lidle line level=0.95
 xlidlen lidlen line level=0.85
 

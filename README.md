@@ -42,12 +42,12 @@ to 5 have two each, so nine comparators are built and five fire for each sample.
 
 ## Design
 
-Each slice holds a signal pair and a threshold pair of cap_mim_m3_1 capacitors (75 cells of 0.9 um by 0.9 um a
+Each slice holds a signal pair and a threshold pair of cap_mim_m3_1 capacitors (60 cells of 1.0 um by 1.0 um a
 capacitor) with bottom-plate sampling. The residue of a slice is chosen inside phebe_residue cells that switch one
 stage copy of a ladder line pair straight onto that slice's bottom plates, a PMOS for the line above vcm and an NMOS
 for the line below, signed by B1; no node between the line and the plate keeps charge from one conversion to the
 next. The comparator's trim is a 1+2+4+8 array of the same cell on both reference inputs, whose far plates step by
-62.5 mV between ladder taps 8 and 13 as the top plates are released. The sequencer fires stage 1 from hold, each
+50 mV between ladder taps 8 and 12 as the top plates are released. The sequencer fires stage 1 from hold, each
 later stage from the decisions before it, and stages 3 to 5 only after their residue selects have switched and
 waited; a chain of plain delay cells started by stage 1's firing ends a search that has not finished.
 

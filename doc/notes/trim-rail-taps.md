@@ -17,3 +17,6 @@ past its 34 mV search window. With a threshold the two reference inputs sit on e
 of them meets the larger or the smaller gm of its pair. Both reference inputs now carry a 1+2+4+8 array, and for
 either sign the plates of one rise while those of the other fall by 62.5 mV. The step is 2 x 62.5 mV / 70 cells =
 1.786 mV, and inp and inn carry 15-cell dummies.
+
+The MIM unit later grew to 1.0 um and Cs to 60 units, and vth moved to tap 12 (0.15 V, 50 mV above vtl) to keep
+the step (`mim-unit-width.md`).
