@@ -53,10 +53,10 @@ changed, and the run or test that covers it. Runs are make targets whose results
      - Binary-weighted trim capacitors on the reference inputs, far plates stepped by a fixed ladder voltage,
        equal dummies on the signal inputs. The sampling capacitors are made of the same unit as the trim.
      - ``make review-r4``: trim step and range from the cal bench at every corner, nominal devices.
-       ``review/r4.txt``: first step 1.95 / 2.10 / 1.90 mV, average of 15 steps 1.69 / 1.66 / 1.70 mV, 15 steps
-       25.3 / 24.9 / 25.5 mV at tt / ss_cold / ff_hot (schematic, cal bench with x4 clock drivers). The average
-       holds within 3 % over the corners, but the first step is larger than the average and passes the 2.0 mV
-       limit at ss_cold, where each trip also carries the 0.3 mV dead zone of a noiseless comparator
+       ``review/r4.txt``: first step 2.03 / 2.20 / 1.98 mV, average of 15 steps 1.70 / 1.67 / 1.71 mV, 15 steps
+       25.5 / 25.1 / 25.7 mV at tt / ss_cold / ff_hot (schematic, cal bench with x4 clock drivers, 1.0 um MIM
+       units). The average holds within 3 % over the corners, but the first step is larger than the average and
+       passes the 2.0 mV limit at tt and ss_cold, where each trip also carries the 0.3 mV dead zone of a noiseless comparator
        (``doc/notes/cal-threshold-agreement.md``).
    * - R5
      - One decision a reading with 1.5 mV rms noise reads the wrong sign 5.9 % of the time, and the count runs
@@ -97,8 +97,8 @@ changed, and the run or test that covers it. Runs are make targets whose results
      - Bottom-plate sampling, so input and residues share one gain, and a threshold pair that copies the signal
        path.
      - ``make review-r9``: signal, residue and threshold gains of the sampler measured separately.
-       ``review/r9.txt``: 0.5846, 0.5859 and 0.5863 at tt, threshold 0.29 % and residue 0.22 % above the
-       signal (schematic, real comparator load).
+       ``review/r9.txt``: 0.5611, 0.5624 and 0.5628 at tt, threshold 0.30 % and residue 0.23 % above the
+       signal (schematic, real comparator load, 1.0 um MIM units).
    * - R10
      - The residue step of stage n+1 kicks the line pair of stage n while it decides.
      - minor
@@ -180,8 +180,8 @@ changed, and the run or test that covers it. Runs are make targets whose results
        one run, nominal devices. Its tracking and hold edges now follow top through gates as in phebe_sequencer,
        its comparator clocks come from x4 buffers, and the threshold is read from the line pair, since the bottom
        plates swing by 20 mV while top falls at ss_cold. ``review/r4.txt`` (schematic): the two offsets differ by
-       1.27 / 0.23 / 0.52 mV at tt / ss_cold / ff_hot against 0.3 mV (8.78 mV at ss_cold before), so the finding
-       stands at tt and ff_hot (``doc/notes/cal-threshold-agreement.md``, pending row project:review:C3). Attempts on
+       1.27 / 0.77 / 0.37 mV at tt / ss_cold / ff_hot against 0.3 mV with 1.0 um MIM units (0.23 mV at ss_cold
+       with the old 0.9 um units, 8.78 mV before the bench was mended), so the finding stands (``doc/notes/cal-threshold-agreement.md``, pending row project:review:C3). Attempts on
        record: equal on-resistance in the residue switches (``doc/notes/residue-switch-balance.md``, tt from 1.00 to
        0.61 mV on the old bench), and residue NMOS of 8 and 12 um, which traded tt against ss_cold and ff_hot.
    * - C4
@@ -192,7 +192,7 @@ changed, and the run or test that covers it. Runs are make targets whose results
        junctions on the top node.
      - ``make review-offset``: the cal bench over 30 fixed-seed mismatch samples at tt. ``review/offset.txt`` on the
        second cut: 6.34 mV sigma over 60 comparators (under 7.5 mV), mean -1.07 mV, largest 18.4 mV, inside the
-       25 mV trim range; g is 0.585 with the real comparator load (``review/r9.txt``). Schematic. signoff exits 1 on
+       25 mV trim range; g is 0.561 with the real comparator load (``review/r9.txt``). Schematic. signoff exits 1 on
        that run only because the cal bench prints no offset_after_mv until phebe_calctrl exists.
    * - C5
      - MIM-loaded delay cells slowed 1.8 times from tt to ss_cold against 1.45 times for the search.
@@ -232,7 +232,7 @@ changed, and the run or test that covers it. Runs are make targets whose results
      - See C11. The cal bench prints each comparator's step.
      - The cal bench prints trim_step_lo_mv and trim_step_hi_mv (first step), trim_average_lo_mv and
        trim_average_hi_mv, the larger of all four as trim_step_mv, and trim_range_mv. ``review/r4.txt``: first
-       step 1.95 / 2.10 / 1.90 mV at tt / ss_cold / ff_hot, average 1.66 to 1.70 mV, under the 1.8 mV aim with a
+       step 2.03 / 2.20 / 1.98 mV at tt / ss_cold / ff_hot, average 1.67 to 1.71 mV, under the 1.8 mV aim with a
        unit of one Cs cell in 60. No row holds the step yet, since the nominal first step is already over the
        limit at ss_cold (pending rows project:review:R4 and C11).
    * - C9
@@ -254,7 +254,7 @@ changed, and the run or test that covers it. Runs are make targets whose results
        edge capacitance of a 1.0 um unit (62.5 mV and 75 cells of 0.9 um before, ``doc/notes/mim-unit-width.md``).
      - The cal bench prints trim_step_lo_mv and trim_step_hi_mv (first step), trim_average_lo_mv and
        trim_average_hi_mv, the larger of all four as trim_step_mv, and trim_range_mv. ``review/r4.txt``: first
-       step 1.95 / 2.10 / 1.90 mV at tt / ss_cold / ff_hot, average 1.66 to 1.70 mV, under the 1.8 mV aim with a
+       step 2.03 / 2.20 / 1.98 mV at tt / ss_cold / ff_hot, average 1.67 to 1.71 mV, under the 1.8 mV aim with a
        unit of one Cs cell in 60. No row holds the step yet, since the nominal first step is already over the
        limit at ss_cold (pending rows project:review:R4 and C11).
    * - C12

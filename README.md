@@ -83,14 +83,14 @@ error, which made the codes dither at tt and ss_cold (`doc/notes/latch-time-step
 | Drawn stage: DRC errors, KLayout / Magic (extracted layout) | 848 / 3392, all capm.1 on the 0.9 um MIM unit (open) | 0 | `signoff run signoff/phebe_stage.toml` |
 | Drawn stage: LVS, area, wiring capacitance (extracted) | match, 38,042 um2, 3,040 fF | match | same run |
 | Bisection on one threshold of each stage, ss_cold, 1.6 Vpp: codes off the two beside it / lost / timed out | 0 / 0 / 0, trip points within 0.12 LSB | 0 | `make review-r1` |
-| Charge-sharing gain, signal / residue / threshold, tt | 0.585 / 0.586 / 0.586 | at least 0.5, equal | `make review-r9` |
+| Charge-sharing gain, signal / residue / threshold, tt | 0.561 / 0.562 / 0.563 | at least 0.5, equal | `make review-r9` |
 | Sampler tracking time constant, worst of 0.4 V to 1.4 V, ss_cold / tt | 147 / 97 ps | 150 ps | `signoff sim review/review.toml tracking` |
 | Trip shift at 30/31 after a burst at 15/16 against one at mid-scale, tt, 0.8 Vpp | 2.31 mV (missed) | 0.5 mV | signoff run, memory |
-| Untrimmed offset of one stage, no mismatch, at the stage-3 threshold, tt / ss_cold / ff_hot | 2.46 / 1.48 / 0.94 mV | reported | `make review-r4` |
-| Same, at zero threshold | 1.18 / 1.25 / 1.45 mV | | same run |
-| Difference of the two | 1.27 / 0.23 / 0.52 mV (missed at tt and ff_hot) | 0.3 mV | same run |
-| First trim step, tt / ss_cold / ff_hot | 1.95 / 2.10 / 1.90 mV (missed at ss_cold) | at most 2.0 mV | same run |
-| Average of 15 trim steps, and 15 steps | 1.69 / 1.66 / 1.70 mV, 25.3 / 24.9 / 25.5 mV | about 1.8 mV, about 27 mV | same run |
+| Untrimmed offset of one stage, no mismatch, at the stage-3 threshold, tt / ss_cold / ff_hot | 2.37 / 0.57 / 1.00 mV | reported | `make review-r4` |
+| Same, at zero threshold | 1.10 / 1.34 / 1.37 mV | | same run |
+| Difference of the two | 1.27 / 0.77 / 0.37 mV (missed) | 0.3 mV | same run |
+| First trim step, tt / ss_cold / ff_hot | 2.03 / 2.20 / 1.98 mV (missed at tt and ss_cold) | at most 2.0 mV | same run |
+| Average of 15 trim steps, and 15 steps | 1.70 / 1.67 / 1.71 mV, 25.5 / 25.1 / 25.7 mV | about 1.8 mV, about 27 mV | same run |
 | Untrimmed offset, 60 comparators of 30 fixed-seed mismatch samples, tt | sigma 6.34 mV, mean -1.07 mV, largest 18.4 mV | sigma under 7.5 mV | `make review-offset` |
 | Untrimmed offset, 8 samples at each of three corners | 1.41 to 15.98 mV | reported | signoff run, cal |
 | Calibration mode, dec bits not following their trims / timed-out conversions, tt | 0 / 0 | 0 | signoff run, calmode |
