@@ -43,7 +43,8 @@ xadc vdd 0 vref vip vin vcm clk rng cal
 
 * Time steps: at the default trtol the latches regenerate in two or three steps and the decision follows the
 * truncation error, not the inputs; trtol=3 resolves them (trtol=1 and a 25 ps step give the same codes).
-.option klu trtol=3
+* bypass=1 skips devices whose terminals did not move: the tt ramp took a third less CPU with the same 128 codes.
+.option klu trtol=3 bypass=1
 .save v(half) v(clk) v(done) v(dec_valid) v(dec0) v(ts0) v(dec1) v(ts1) v(dec2) v(ts2) v(dec3) v(ts3) v(dec4) v(ts4) v(dec5) v(ts5) v(dec6) v(ts6) v(dec7) v(ts7) v(dec8) v(ts8)
 .tran 0.5n {tfirst + 9*period}
 .control

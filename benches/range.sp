@@ -33,7 +33,8 @@ xadc vdd 0 vref vip vin vcm clk rng cal
 
 * Time steps: at the default trtol the latches regenerate in two or three steps and the decision follows the
 * truncation error, not the inputs; trtol=3 resolves them (trtol=1 and a 25 ps step give the same codes).
-.option klu trtol=3
+* bypass=1 skips devices whose terminals did not move: the tt ramp took a third less CPU with the same 128 codes.
+.option klu trtol=3 bypass=1
 .save v(half) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
 .tran 0.5n {tfirst + 3*period + 12n}
 .control

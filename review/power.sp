@@ -47,7 +47,8 @@ cd0 dout0 0 10f
 
 * Time steps: at the default trtol the latches regenerate in two or three steps and the decision follows the
 * truncation error, not the inputs; trtol=3 resolves them (trtol=1 and a 25 ps step give the same codes).
-.option klu trtol=3
+* bypass=1 skips devices whose terminals did not move: the tt ramp took a third less CPU with the same 128 codes.
+.option klu trtol=3 bypass=1
 .save i(vvdd) i(vvref) i(vladder) i(vslices) i(vresidue) i(vsampling) i(vselects) i(vfiring) i(vlogic) i(vtimeout)
 .tran 0.1n {tstop}
 

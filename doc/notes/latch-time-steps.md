@@ -33,3 +33,14 @@ and cal benches already step at 20 and 50 ps. A whole ramp costs about 1.7 to 1.
 What remains on those decisions is a steady error: stage 4 and 5 inputs read 5 to 10 mV (0.8 Vpp) and up to 20 mV
 (1.6 Vpp) above their ideal values, growing over the first conversions, which points at the shift of the residue
 lines with use. It moves transitions, not their order.
+
+## Device bypass
+
+Most of a ramp's CPU goes into loading the devices (79 % of a 16-conversion run at tt: 404 of 515 s, over 31,700
+Newton iterations), and at any time most of the logic and switches sit still. ngspice's bypass option reuses a
+device's last evaluation while its terminal voltages move by less than the tolerances. On the 16-conversion run it
+took the load time from 404 s to 283 s with the same iterations and codes; `.option itl4=30` on top changed nothing,
+so the rejected time points come from truncation error, not from Newton failures. The whole tt ramp at 0.8 Vpp
+with bypass (scratch configuration, schematic) gave the same 128 codes as the clean-clone signoff run, power
+1.1023 mW against 1.1021 mW, and took 2,561 CPU seconds against 3,777. The converter decks now set bypass=1 beside
+trtol=3.
