@@ -40,8 +40,7 @@ xadc vdd 0 vref vip vin vcm clk rng cal
 
 * Time steps: at the default trtol the latches regenerate in two or three steps and the decision follows the
 * truncation error, not the inputs; trtol=3 resolves them (trtol=1 and a 25 ps step give the same codes).
-* bypass=1 skips devices whose terminals did not move: the tt ramp took a third less CPU with the same 128 codes.
-.option klu trtol=3 bypass=1
+.option klu trtol=3
 .save v(xadc.ck8) v(xadc.xstage5.xhi.cip) v(xadc.xstage5.xhi.cin) v(xadc.xstage5.xhi.crp) v(xadc.xstage5.xhi.crn)
 .tran 0.1n {tstop}
 .control

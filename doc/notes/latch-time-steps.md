@@ -42,5 +42,9 @@ device's last evaluation while its terminal voltages move by less than the toler
 took the load time from 404 s to 283 s with the same iterations and codes; `.option itl4=30` on top changed nothing,
 so the rejected time points come from truncation error, not from Newton failures. The whole tt ramp at 0.8 Vpp
 with bypass (scratch configuration, schematic) gave the same 128 codes as the clean-clone signoff run, power
-1.1023 mW against 1.1021 mW, and took 2,561 CPU seconds against 3,777. The converter decks now set bypass=1 beside
-trtol=3.
+1.1023 mW against 1.1021 mW, and took 2,561 CPU seconds against 3,777. The converter decks that judge codes and decisions
+(ramp, range, calmode, and the review decks r1 and power) now set bypass=1 beside trtol=3.
+
+Bypass is no good where a bench resolves fractions of a millivolt. The cal bench with bypass moved the untrimmed
+offset at tt from 2.37 to 1.73 mV and the first trim step from 2.03 to 2.35 mV, for no less CPU, so the cal bench
+and the memory bench, which bisects a trip point to a tenth of a millivolt, keep the full evaluation.
