@@ -191,8 +191,8 @@ changed, and the run or test that covers it. Runs are make targets whose results
        the kit's minimum width), the trim unit one cell of that array, smaller switch
        junctions on the top node.
      - ``make review-offset``: the cal bench over 30 fixed-seed mismatch samples at tt. ``review/offset.txt`` on the
-       second cut: 6.34 mV sigma over 60 comparators (under 7.5 mV), mean -1.07 mV, largest 18.4 mV, inside the
-       25 mV trim range; g is 0.561 with the real comparator load (``review/r9.txt``). Schematic. signoff exits 1 on
+       second cut with 1.0 um MIM units and the mended cal bench: 6.82 mV sigma over 60 comparators (under 7.5 mV),
+       mean -1.54 mV, largest 16.2 mV, inside the 25 mV trim range; g is 0.561 with the real comparator load (``review/r9.txt``). Schematic. signoff exits 1 on
        that run only because the cal bench prints no offset_after_mv until phebe_calctrl exists.
    * - C5
      - MIM-loaded delay cells slowed 1.8 times from tt to ss_cold against 1.45 times for the search.

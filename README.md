@@ -91,7 +91,7 @@ error, which made the codes dither at tt and ss_cold (`doc/notes/latch-time-step
 | Difference of the two | 1.27 / 0.77 / 0.37 mV (missed) | 0.3 mV | same run |
 | First trim step, tt / ss_cold / ff_hot | 2.03 / 2.20 / 1.98 mV (missed at tt and ss_cold) | at most 2.0 mV | same run |
 | Average of 15 trim steps, and 15 steps | 1.70 / 1.67 / 1.71 mV, 25.5 / 25.1 / 25.7 mV | about 1.8 mV, about 27 mV | same run |
-| Untrimmed offset, 60 comparators of 30 fixed-seed mismatch samples, tt | sigma 6.34 mV, mean -1.07 mV, largest 18.4 mV | sigma under 7.5 mV | `make review-offset` |
+| Untrimmed offset, 60 comparators of 30 fixed-seed mismatch samples, tt | sigma 6.82 mV, mean -1.54 mV, largest 16.2 mV | sigma under 7.5 mV | `make review-offset` |
 | Untrimmed offset, 8 samples at each of three corners | 1.41 to 15.98 mV | reported | signoff run, cal |
 | Calibration mode, dec bits not following their trims / timed-out conversions, tt | 0 / 0 | 0 | signoff run, calmode |
 | Same at ss_cold | 0 of 72 / 0 | 0 | `make review-r2r3` |
