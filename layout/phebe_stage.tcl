@@ -1,8 +1,7 @@
 # phebe_stage, two slices of one bit-stage; make layout runs it in Magic
 
-# MIM array. The schematic's 0.9 um unit is under the kit's 1.0 um minimum (capm.1); CAP_UNIT=1.0 draws the
-# smallest legal unit for a DRC check of everything else.
-set cap_unit [expr {[info exists env(CAP_UNIT)] ? $env(CAP_UNIT) : 0.9}]
+# MIM array
+set cap_unit 1.0
 set cap_rows 15
 set cap_pitch 2.5
 set trim_pitch 3.8
@@ -364,11 +363,11 @@ proc isolated_well {left right} {
 }
 
 # Capacitor array. Columns of 15 units run outward from the axis, the hi slice mirroring the lo slice. The signal
-# and threshold pairs interleave in groups of four so that every centroid lies within 0.6 column of the others,
-# and no column stands beside its partner of the other polarity, whose bottom plate swings the other way.
+# and threshold pairs interleave in four groups of four, mirrored in turn, so that their centroids coincide, and
+# no column stands beside its partner of the other polarity, whose bottom plate swings the other way.
 set sampler_groups {{sp hp sn hn} {hn sn hp sp}}
 set column_kinds {dp tp tn dn}
-for {set g 0} {$g < 5} {incr g} {
+for {set g 0} {$g < 4} {incr g} {
     set column_kinds [concat $column_kinds [lindex $sampler_groups [expr {$g % 2}]]]
 }
 set column_nets {
@@ -586,8 +585,10 @@ proc upper_row {origin} {
 
 # Track assignment: shortest spans first, each on the lowest track where it fits, so the local nets of a
 # block take the tracks nearest its devices. The two nets of a pair share a track where their spans allow.
+# A pair that cannot share one takes two tracks with its between net on the track in the middle, and the
+# tracks on either side are kept clear along its span, so that both nets see the same neighbours.
 proc pack {spans} {
-    global partner
+    global partner between
     set tracks {}
     set assignment {}
     set by_net {}
@@ -595,29 +596,45 @@ proc pack {spans} {
     foreach span [lsort -real -index 3 [lsort -index 0 $spans]] {
         set net [lindex $span 0]
         if {[dict exists $assignment $net]} continue
-        set group [list $net]
+        set group [list $net 0]
         if {[info exists partner($net)] && [dict exists $by_net $partner($net)]
                 && ![dict exists $assignment $partner($net)]} {
             lassign [dict get $by_net $net] left right
             lassign [dict get $by_net $partner($net)] other_left other_right
-            if {$other_left > $right + 1.0 || $other_right < $left - 1.0} {lappend group $partner($net)}
+            if {$other_left > $right + 1.0 || $other_right < $left - 1.0} {
+                lappend group $partner($net) 0
+            } elseif {[info exists between($net)] && [dict exists $by_net $between($net)]
+                    && ![dict exists $assignment $between($net)]} {
+                lassign [dict get $by_net $between($net)] middle_left middle_right
+                set clear [list [expr {min($left, $other_left, $middle_left)}] [expr {max($right, $other_right, $middle_right)}]]
+                set group [list {} 0 $net 1 $between($net) 2 $partner($net) 3 {} 4]
+            }
         }
         set track 0
         while 1 {
-            if {$track == [llength $tracks]} {lappend tracks {}}
             set fits 1
-            foreach member $group {
-                lassign [dict get $by_net $member] left right
-                foreach used [lindex $tracks $track] {
+            foreach {member offset} $group {
+                while {$track + $offset >= [llength $tracks]} {lappend tracks {}}
+                if {$member eq ""} {
+                    lassign $clear left right
+                } else {
+                    lassign [dict get $by_net $member] left right
+                }
+                foreach used [lindex $tracks [expr {$track + $offset}]] {
                     if {$left < [lindex $used 1] + 1.0 && $right > [lindex $used 0] - 1.0} {set fits 0}
                 }
             }
             if {$fits} break
             incr track
         }
-        foreach member $group {
-            lset tracks $track [concat [lindex $tracks $track] [list [dict get $by_net $member]]]
-            dict set assignment $member $track
+        foreach {member offset} $group {
+            set t [expr {$track + $offset}]
+            if {$member eq ""} {
+                lset tracks $t [concat [lindex $tracks $t] [list $clear]]
+                continue
+            }
+            lset tracks $t [concat [lindex $tracks $t] [list [dict get $by_net $member]]]
+            dict set assignment $member $t
         }
     }
     return $assignment
@@ -657,6 +674,7 @@ foreach slice {lo hi} {
         set partner($a) $b
         set partner($b) $a
     }
+    foreach net {latch_p latch_n} {set between([stage_net $slice $net]) [stage_net $slice ck]}
 }
 
 # Rows, array and risers are first laid out without paint for the spans that set the two channels.
