@@ -4,6 +4,7 @@
 set cap_unit 1.0
 set cap_rows 15
 set cap_pitch 2.5
+set row_pitch 1.85
 set trim_pitch 3.8
 
 # sampler input switches
@@ -363,12 +364,14 @@ proc isolated_well {left right} {
 }
 
 # Capacitor array. Columns of 15 units run outward from the axis, the hi slice mirroring the lo slice. The signal
-# and threshold pairs interleave in four groups of four, mirrored in turn, so that their centroids coincide, and
-# no column stands beside its partner of the other polarity, whose bottom plate swings the other way.
-set sampler_groups {{sp hp sn hn} {hn sn hp sp}}
+# and threshold pairs take four groups of four, each group the one before turned by a column, so that their
+# centroids coincide. No column stands beside its partner of the other polarity, whose bottom plate swings the
+# other way, and sp stands beside hn exactly as often as sn beside hp.
+set sampler_group {sp hp sn hn}
 set column_kinds {dp tp tn dn}
 for {set g 0} {$g < 4} {incr g} {
-    set column_kinds [concat $column_kinds [lindex $sampler_groups [expr {$g % 2}]]]
+    set column_kinds [concat $column_kinds $sampler_group]
+    set sampler_group [concat [lindex $sampler_group end] [lrange $sampler_group 0 end-1]]
 }
 set column_nets {
     dp {cip vtl} dn {cin vtl} tp {crp {plate_p3 plate_p2 plate_p1 plate_p0}} tn {crn {plate_n3 plate_n2 plate_n1 plate_n0}}
@@ -414,9 +417,16 @@ proc dummy {x y dx dy} {
     square via3 $vx $vy 0.32
 }
 
+# Rows are 1.85 um apart within a trim segment, and the full pitch apart where a trim segment or the dummy
+# ring begins, since the MIM must keep 1.34 um from an unrelated bottom plate (capm.11). Every column uses the
+# same rows.
 proc cap_y {row} {
-    global array_base cap_pitch
-    return [expr {$array_base + $row * $cap_pitch}]
+    global array_base row_pitch cap_pitch cap_rows trim_segments
+    set y [expr {$array_base + $row * $row_pitch}]
+    foreach first [concat [lmap segment $trim_segments {lindex $segment 0}] $cap_rows] {
+        if {$row >= $first} {set y [expr {$y + $cap_pitch - $row_pitch}]}
+    }
+    return $y
 }
 
 # A bottom-plate line runs in m2 under its column and the dummy row, and turns to m4 on a m3 pad clear of the
@@ -433,7 +443,7 @@ proc bottom_exit {net x via_y level} {
 }
 
 proc draw_array {} {
-    global column_kinds column_x column_nets cap_rows cap_pitch trim_segments plate side_x transition_y
+    global column_kinds column_x column_nets cap_rows row_pitch trim_segments plate side_x transition_y
     set bottom_dummy_y [cap_y -1]
     set top_dummy_y [cap_y $cap_rows]
     set last_row [cap_y [expr {$cap_rows - 1}]]
@@ -457,7 +467,7 @@ proc draw_array {} {
                     if {$via_row < 0} {
                         set via_y [cap_y $last]
                     } else {
-                        set via_y [expr {[cap_y $via_row] - $cap_pitch / 2.0}]
+                        set via_y [expr {[cap_y $via_row] - $row_pitch / 2.0}]
                     }
                     if {abs($offset) > 0.4} {
                         rect m3 $x [expr {$via_y - 0.3}] [expr {$line_x + $dir * ($offset > 0 ? 0.22 : -0.22)}] [expr {$via_y + 0.3}]
@@ -467,7 +477,7 @@ proc draw_array {} {
                 }
             } else {
                 rect m3 [expr {$x - $plate}] [expr {[cap_y 0] - $plate}] [expr {$x + $plate}] [expr {$last_row + $plate}]
-                set via_y [expr {[cap_y 1] - $cap_pitch / 2.0}]
+                set via_y [expr {[cap_y 1] - $row_pitch / 2.0}]
                 square via2 $x $via_y 0.28
                 bottom_exit [stage_net $slice $bottoms] $x $via_y 0
             }
@@ -586,9 +596,10 @@ proc upper_row {origin} {
 # Track assignment: shortest spans first, each on the lowest track where it fits, so the local nets of a
 # block take the tracks nearest its devices. The two nets of a pair share a track where their spans allow.
 # A pair that cannot share one takes two tracks with its between net on the track in the middle, and the
-# tracks on either side are kept clear along its span, so that both nets see the same neighbours.
+# tracks on either side are kept clear along its span, so that both nets see the same neighbours. A block
+# of nets takes consecutive tracks in its own order, where an empty name keeps a track clear.
 proc pack {spans} {
-    global partner between
+    global partner between block
     set tracks {}
     set assignment {}
     set by_net {}
@@ -597,7 +608,20 @@ proc pack {spans} {
         set net [lindex $span 0]
         if {[dict exists $assignment $net]} continue
         set group [list $net 0]
-        if {[info exists partner($net)] && [dict exists $by_net $partner($net)]
+        if {[info exists block($net)] && [dict size [dict filter $by_net script {member span} {
+                expr {$member in $block($net)}}]] == [llength [lsearch -all -inline -not $block($net) {}]]} {
+            set group {}
+            set offset 0
+            set clear {1e9 -1e9}
+            foreach member $block($net) {
+                if {$member ne ""} {
+                    lassign [dict get $by_net $member] left right
+                    set clear [list [expr {min($left, [lindex $clear 0])}] [expr {max($right, [lindex $clear 1])}]]
+                }
+                lappend group $member $offset
+                incr offset
+            }
+        } elseif {[info exists partner($net)] && [dict exists $by_net $partner($net)]
                 && ![dict exists $assignment $partner($net)]} {
             lassign [dict get $by_net $net] left right
             lassign [dict get $by_net $partner($net)] other_left other_right
@@ -674,7 +698,16 @@ foreach slice {lo hi} {
         set partner($a) $b
         set partner($b) $a
     }
+
+    # the latch pair runs either side of its clock
     foreach net {latch_p latch_n} {set between([stage_net $slice $net]) [stage_net $slice ck]}
+
+    # Each bottom plate runs beside the other pair's plate that swings the same way at hold, and the two
+    # halves are kept apart by a clear track, as are the tracks outside.
+    set plates [lmap net {{} bn thr_bottom_n {} thr_bottom_p bp {}} {
+        expr {$net eq "" ? "" : [stage_net $slice $net]}
+    }]
+    foreach net $plates {if {$net ne ""} {set block($net) $plates}}
 }
 
 # Rows, array and risers are first laid out without paint for the spans that set the two channels.

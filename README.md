@@ -79,9 +79,9 @@ error, which made the codes dither at tt and ss_cold (`doc/notes/latch-time-step
 | 80 MS/s, tt, 0.8 Vpp: missing codes / fall-backs (stretch) | 0 / 0 | 0 | same run |
 | Range pin: codes off 1 and 30 at 0.9 of full scale, tt, 1.6 Vpp | 0 | 0 | signoff run, range |
 | Decision time at 5 mV from the trip point, ss_cold | 0.55 ns | 1.6 ns | signoff run, decision |
-| Same, on the drawn stage (extracted) | 1.335 ns | 1.6 ns | `signoff sim signoff/phebe_stage.toml decision --corner ss_cold` |
-| Drawn stage: DRC errors, KLayout / Magic (extracted layout) | 848 / 3392, all capm.1 on the 0.9 um MIM unit (open) | 0 | `signoff run signoff/phebe_stage.toml` |
-| Drawn stage: LVS, area, wiring capacitance (extracted) | match, 38,042 um2, 3,040 fF | match | same run |
+| Same, on the drawn stage (extracted) | 1.295 ns | 1.6 ns | `signoff sim signoff/phebe_stage.toml decision --corner ss_cold` |
+| Drawn stage: DRC errors, KLayout / Magic (extracted layout) | 0 / 0 | 0 | `signoff run signoff/phebe_stage.toml` |
+| Drawn stage: LVS, area, wiring capacitance (extracted) | match, 36,817 um2, 2,905 fF | match | same run |
 | Bisection on one threshold of each stage, ss_cold, 1.6 Vpp: codes off the two beside it / lost / timed out | 0 / 0 / 0, trip points within 0.12 LSB | 0 | `make review-r1` |
 | Charge-sharing gain, signal / residue / threshold, tt | 0.585 / 0.586 / 0.586 | at least 0.5, equal | `make review-r9` |
 | Sampler tracking time constant, worst of 0.4 V to 1.4 V, ss_cold / tt | 147 / 97 ps | 150 ps | `signoff sim review/review.toml tracking` |

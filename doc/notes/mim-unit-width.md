@@ -10,7 +10,8 @@ schematic with that unit.
 ## Fix
 
 Every unit is now 1.0 um by 1.0 um. Each signal and threshold pair has 60 units (60 um2 against 60.75 um2 before), so
-Cs and the tracking time stay where they were. A single unit is about 20 % larger than before against a Cs about
+Cs and the tracking time stay where they were. The drawn stage uses the same unit in 40 columns of 15 and has no DRC errors in either
+deck (note on the drawn bit-stage). A single unit is about 20 % larger than before against a Cs about
 4 % smaller, because the edge capacitance weighs more on a small unit, so the trim step far-plate voltage comes down
 from 62.5 mV to 50 mV: vth moves from ladder tap 13 to tap 12 (0.15 V), and the benches' stand-in rails follow.
 
