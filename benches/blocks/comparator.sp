@@ -131,10 +131,11 @@ foreach side 1 -1
   let clock_charge = integ(vpclock#branch*(vpclock#branch gt 0))
   let last = length(time) - 1
   let joules = v(vdd)[0]*(supply_charge[last] + clock_charge[last])
+* the run goes on past the clock's fall, so judge the decision by which output ever rose
   if $side > 0
-    let right = v(outp)[last] gt v(vdd)[0]/2
+    let right = (vecmax(v(outp)) gt v(vdd)[0]/2) and (vecmax(v(outn)) lt v(vdd)[0]/2)
   else
-    let right = v(outn)[last] gt v(vdd)[0]/2
+    let right = (vecmax(v(outn)) gt v(vdd)[0]/2) and (vecmax(v(outp)) lt v(vdd)[0]/2)
   end
   if right eq 0
     echo "comparator: wrong or no decision 5 mV from the trip point"
