@@ -22,4 +22,30 @@ constant at ss_cold near 0.9 V, where neither device of the transmission gate co
 PMOS at 0.15 um was weaker there per unit of gate (`sampler-switch-sizing.md`). Cutting it further needs a smaller
 Cs, which needs less capacitance on the comparator inputs to keep g at 0.5, or a different input switch.
 
-Not fixed yet.
+## Sampling drive by net
+
+The sampler bench at tt has a 0 V probe on every phase net of one sampler. On a variant with input switches of
+P 60 / N 20 um and a 5 um threshold PMOS, which balanced the path gains but was not kept, one sampler draws for
+each conversion (schematic):
+
+| Net | Gates | Charge |
+|---|---|---|
+| sig_trkb | input PMOS, 2 x 60 um, L = 0.35 um | 204 fC |
+| top | top-plate shorts and vcm switches, comparator inputs reset, comparator step | 109 fC |
+| sig_trk | input NMOS, 2 x 20 um | 69 fC |
+| straight, thr_fold | fold switches | 51 fC |
+| hold, vcm_on | bottom plates to vcm | 34 fC |
+| thr_trkb, thr_trk | threshold input switches | 23 fC |
+
+Nine samplers at 1.8 V and 50 MS/s make 204 fC on sig_trkb worth about 165 uW, a third of the sampling drive. That
+variant drew 1112 uW in `make review-power` and 1.117 mW on the tt ramp at 1.6 Vpp, no cut.
+
+## Why sizing does not reach 1.0 mW
+
+To reach 1.0 mW the converter must lose about 112 uW, and with 5 % margin about 160 uW, about as much as all the
+input PMOS draw. Near 1.0 V at ss_cold the tracking time constant fits 60 ps + 4870 ps um / Wp, so taking 112 uW
+from the PMOS alone leaves them about 19 um wide and about 320 ps against 150 ps. Their charge is mostly channel
+inversion charge, which scales with their on-conductance at a fixed L, so no choice of W buys conductance more
+cheaply. Wider top-plate shorts cost more on top than they save on sig_trkb (`top-plate-short-width.md`). The way
+left is an input switch whose gate charge for each siemens is that of an NMOS at L = 0.15 um over the whole input
+range: one bootstrapped NMOS gate a side, shared by the nine slices, which sample the same vip and vin.
