@@ -46,6 +46,24 @@ To reach 1.0 mW the converter must lose about 112 uW, and with 5 % margin about 
 input PMOS draw. Near 1.0 V at ss_cold the tracking time constant fits 60 ps + 4870 ps um / Wp, so taking 112 uW
 from the PMOS alone leaves them about 19 um wide and about 320 ps against 150 ps. Their charge is mostly channel
 inversion charge, which scales with their on-conductance at a fixed L, so no choice of W buys conductance more
-cheaply. Wider top-plate shorts cost more on top than they save on sig_trkb (`top-plate-short-width.md`). The way
-left is an input switch whose gate charge for each siemens is that of an NMOS at L = 0.15 um over the whole input
-range: one bootstrapped NMOS gate a side, shared by the nine slices, which sample the same vip and vin.
+cheaply. Wider top-plate shorts cost more on top than they save on sig_trkb (`top-plate-short-width.md`). An input
+switch whose gate charge for each siemens is that of an NMOS at L = 0.15 um over the whole input range would do it.
+
+## Bootstrapped NMOS input switch, tried and not adopted
+
+One bootstrap circuit a side (a 0.73 pF boot capacitor and nine devices), shared by the nine slices since they sample
+the same vip and vin, drove single low-Vt NMOS input switches of 8 um in a trial on the block benches and the
+power deck (schematic, not in the tree):
+
+| Figure | Transmission gates | Bootstrapped NMOS |
+|---|---|---|
+| Power by block, tt, 1.6 Vpp, `make review-power` | 1114 uW | 957 uW |
+| Sampling drive | 493 uW | 335 uW |
+| Tracking time constant, ss_cold / tt | 147 / 97 ps | 98 / 60 ps |
+| Path gains, threshold and residue against signal, tt | 0.30 / 0.23 % | 0.05 / -0.02 % |
+| Decision time at 5 mV, ss_cold | 0.55 ns | 0.555 ns |
+| Power delivered by the input sources | 6 uW | 29 uW |
+
+It meets the power row with margin, but the specification names transmission-gate sample switches among the analog
+blocks and wants leaf cells as xschem schematics, so it is not adopted; the choice between the two is the
+specification's. The power row stays missed with the transmission gates.
