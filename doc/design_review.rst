@@ -207,11 +207,13 @@ changed, and the run or test that covers it. Runs are make targets whose results
      - A ramp took about 72 CPU minutes at tt.
      - serious
      - Fewer transistors: no decoding in the samplers, NMOS-only switches, four-device residue cells.
-     - A ramp takes 63 to 68 CPU minutes at tt with the latches resolved (trtol 3), against 20 (pending row
-       project:review:R7). The converter holds 2,850 transistors, 1,914 of them in the sequencer's standard cells.
-       In 16-conversion runs the parameter expansion took about 10 seconds and the time steps all the rest: about
-       270 accepted points a conversion at trtol 3 against 154 at the default. Fewer sequencer transistors are the
-       lever left.
+     - A ramp took 63 to 68 CPU minutes at tt with the latches resolved (trtol 3). Device bypass in the converter
+       decks takes the tt ramp at 0.8 Vpp to 43 CPU minutes with the same 128 codes, and the ss_cold ramp at 0.8 Vpp
+       takes about 46 (``doc/notes/latch-time-steps.md``, scratch runs on a loaded machine), still against 20
+       (pending row project:review:R7). In a 16-conversion run 79 % of the time is device evaluation, over about
+       1,850 Newton iterations a conversion. The converter holds 2,850 transistors, 1,914 of them in the
+       sequencer's standard cells, which draw every finger as a device; the specification has each decision clock
+       the next stage through sky130_fd_sc_hd cells.
    * - C7
      - Transfer gain of 1.08 and codes up to 2 LSB off at tt.
      - serious
