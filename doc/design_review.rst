@@ -157,8 +157,8 @@ changed, and the run or test that covers it. Runs are make targets whose results
        intermediate node remains.
      - In the converter: eight phebe_residue cells switch the stage copies straight onto the slices' plates.
        The memory bench (``benches/memory.sp``, the project's row residue_memory) converts x = 15/16 after six
-       conversions at mid-scale and after six at 15/16: the 30/31 trip point moves 2.90 mV at tt in the 0.8 Vpp
-       range against 0.5 mV (schematic). No node keeps a residue now; the shift is the lines' DC level moving with
+       conversions at mid-scale and after six at 15/16: the 30/31 trip point moves 2.13 mV at tt in the 0.8 Vpp
+       range against 0.5 mV (signoff run, schematic). No node keeps a residue now; the shift is the lines' DC level moving with
        their use (R6, ``doc/notes/ladder-line-loading.md``). Pending rows residue_memory and project:review:C1.
    * - C2
      - Power was 1.65 mW at tt, half of it the samplers' switch drive.
@@ -224,9 +224,10 @@ changed, and the run or test that covers it. Runs are make targets whose results
      - Cause measured with ``review/review.toml`` bench transfer_gain on the first converter at tt: line pairs 2.5 to
        4.8 % short after ten conversions. On the second cut a twelve-input run at tt shows the stage 5 line pair 2 to
        4 % short while converting. The ramps print transition_error_lsb, held by the project's row
-       transition_accuracy at 0.3 LSB: 0.449 / 0.488 LSB at tt (0.8 / 1.6 Vpp), 0.606 / 0.425 LSB at ff_hot and
-       0.425 LSB at ss_cold in the 0.8 Vpp range (signoff run, schematic). Stage 4 and 5 inputs read 5 to 20 mV
-       above their ideal values in a 16-conversion run, growing over the first conversions. Pending row
+       transition_accuracy at 0.3 LSB: 0.488 / 0.528 LSB at tt (0.8 / 1.6 Vpp), 0.685 / 0.425 LSB at ff_hot and
+       0.425 / 0.465 LSB at ss_cold (signoff run, schematic, 1.0 um MIM units). A line through the transitions has a
+       gain of 1.030 / 1.033 at tt and 1.049 at 80 MS/s, and leaves 0.23 / 0.28 LSB, so the error is the lines'
+       shrink with use, which grows with the conversion rate (``doc/notes/transfer-gain.md``). Pending row
        transition_accuracy.
    * - C8
      - The first trim step read 2.06 to 2.64 mV over the corners.

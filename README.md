@@ -58,7 +58,7 @@ levels above, sky130_fd_sc_hd cells for the logic), simulated in ngspice with th
 marked extracted, which come from the drawn phebe_stage; the converter still simulates the schematic stage, and
 there is no behavioural model yet. The run that made each figure is named beside it; `signoff sim`
 runs one bench of `signoff/phebe.toml` at one corner, and "signoff run" is `signoff run signoff/phebe.toml` as
-`.ci/run` runs it on a clean clone (89 minutes on eight cores). The converter decks set trtol=3: at ngspice's
+`.ci/run` runs it on a clean clone (57 minutes on eight cores). The converter decks set trtol=3: at ngspice's
 default the comparator latches regenerated in two or three time steps and the decisions followed the truncation
 error, which made the codes dither at tt and ss_cold (`doc/notes/latch-time-steps.md`).
 
@@ -70,12 +70,14 @@ error, which made the codes dither at tt and ss_cold (`doc/notes/latch-time-step
 | Code fall-backs, ff_hot, 0.8 / 1.6 Vpp | 0 / 0 | 0 | same run |
 | Missing codes, ss_cold, 0.8 / 1.6 Vpp | 0 / 0 | 0 | same run |
 | Code fall-backs, ss_cold, 0.8 / 1.6 Vpp | 0 / 0 | 0 | same run |
-| Largest transition error on the ramp, tt, 0.8 / 1.6 Vpp | 0.449 / 0.488 LSB (missed) | 0.3 LSB | same run |
-| Same, ff_hot, 0.8 / 1.6 Vpp | 0.606 / 0.425 LSB | | same run |
+| Largest transition error on the ramp, tt, 0.8 / 1.6 Vpp | 0.488 / 0.528 LSB (missed) | 0.3 LSB | same run |
+| Transfer gain of a line through the transitions, and the largest error left, tt, 0.8 / 1.6 Vpp | 1.030 / 1.033, 0.233 / 0.281 LSB | | same run |
+| Same, ff_hot, 0.8 / 1.6 Vpp | 0.685 / 0.425 LSB | | same run |
 | Same, ss_cold, 0.8 / 1.6 Vpp | 0.425 / 0.465 LSB | | same run |
 | Power, tt, 1.8 V, 27 C, 50 MS/s, 1.6 Vpp | 1.115 mW (missed) | 1.0 mW | same run |
+| Power, ss_cold / ff_hot, 1.6 Vpp | 0.955 / 1.378 mW | | same run |
 | Power by block, tt, 1.6 Vpp: ladder (vref) / sampling drive / comparators / logic / clocks / selects / time-out | 253 / 493 / 109 / 99 / 95 / 33 / 33 uW, 1114 uW in all | | `make review-power` (default time step) |
-| Longest search, sampling edge to done, tt / ss_cold / ff_hot | 7.8 / 11.3 / 6.8 ns | | signoff run, ramp |
+| Longest search, sampling edge to done, tt / ss_cold / ff_hot | 7.8 / 11.2 / 6.8 ns | | signoff run, ramp |
 | 80 MS/s, tt, 0.8 Vpp: missing codes / fall-backs (stretch) | 0 / 0 | 0 | same run |
 | Range pin: codes off 1 and 30 at 0.9 of full scale, tt, 1.6 Vpp | 0 | 0 | signoff run, range |
 | Decision time at 5 mV from the trip point, ss_cold | 0.55 ns | 1.6 ns | signoff run, decision |
@@ -85,14 +87,14 @@ error, which made the codes dither at tt and ss_cold (`doc/notes/latch-time-step
 | Bisection on one threshold of each stage, ss_cold, 1.6 Vpp: codes off the two beside it / lost / timed out | 0 / 0 / 0, trip points within 0.12 LSB | 0 | `make review-r1` |
 | Charge-sharing gain, signal / residue / threshold, tt | 0.561 / 0.562 / 0.563 | at least 0.5, equal | `make review-r9` |
 | Sampler tracking time constant, worst of 0.4 V to 1.4 V, ss_cold / tt | 147 / 97 ps | 150 ps | `signoff sim review/review.toml tracking` |
-| Trip shift at 30/31 after a burst at 15/16 against one at mid-scale, tt, 0.8 Vpp | 2.31 mV (missed) | 0.5 mV | signoff run, memory |
+| Trip shift at 30/31 after a burst at 15/16 against one at mid-scale, tt, 0.8 Vpp | 2.13 mV (missed) | 0.5 mV | signoff run, memory |
 | Untrimmed offset of one stage, no mismatch, at the stage-3 threshold, tt / ss_cold / ff_hot | 2.37 / 0.57 / 1.00 mV | reported | `make review-r4` |
 | Same, at zero threshold | 1.10 / 1.34 / 1.37 mV | | same run |
 | Difference of the two | 1.27 / 0.77 / 0.37 mV (missed) | 0.3 mV | same run |
 | First trim step, tt / ss_cold / ff_hot | 2.03 / 2.20 / 1.98 mV (missed at tt and ss_cold) | at most 2.0 mV | same run |
 | Average of 15 trim steps, and 15 steps | 1.70 / 1.67 / 1.71 mV, 25.5 / 25.1 / 25.7 mV | about 1.8 mV, about 27 mV | same run |
 | Untrimmed offset, 60 comparators of 30 fixed-seed mismatch samples, tt | sigma 6.82 mV, mean -1.54 mV, largest 16.2 mV | sigma under 7.5 mV | `make review-offset` |
-| Untrimmed offset, 8 samples at each of three corners | 1.41 to 15.98 mV | reported | signoff run, cal |
+| Untrimmed offset, 8 samples at each of three corners | 1.49 to 10.53 mV | reported | signoff run, cal |
 | Calibration mode, dec bits not following their trims / timed-out conversions, tt | 0 / 0 | 0 | signoff run, calmode |
 | Same at ss_cold | 0 of 72 / 0 | 0 | `make review-r2r3` |
 | Time-out over the longest search with comparator stand-ins, tt / ss_cold / ff_hot | 1.26 / 1.25 / 1.24 (ff_hot 0.01 under) | 1.25 to 1.3 | `make review-timeout` |

@@ -101,6 +101,10 @@ the latch time-step fix (schematic).
 | ff_hot, 0.8 Vpp | 1.038 | 0.00 LSB | 0.606 LSB | 0.278 LSB |
 | ff_hot, 1.6 Vpp | 1.026 | 0.00 LSB | 0.425 LSB | 0.447 LSB |
 
+The clean-clone signoff run with 1.0 um MIM units (g 0.561 against 0.585, so each use draws a little more from the
+lines) gives 1.030 / 1.033 at tt (0.488 / 0.528 LSB, 0.233 / 0.281 LSB left), 1.049 at 80 MS/s, 1.022 / 1.028 at
+ss_cold and 1.043 / 1.026 at ff_hot.
+
 The gain grows with the conversion rate, 1.029 at 50 MS/s and 1.045 at 80 MS/s at tt, which is the line shrink of a
 loop current proportional to the rate. Most of the transition error is this gain: without it every tt transition
 lies within 0.27 LSB of the line, and the midpoint estimate alone carries up to 0.13 LSB. So the lines still shrink
