@@ -208,8 +208,9 @@ changed, and the run or test that covers it. Runs are make targets whose results
      - serious
      - Fewer transistors: no decoding in the samplers, NMOS-only switches, four-device residue cells.
      - A ramp took 63 to 68 CPU minutes at tt with the latches resolved (trtol 3). Device bypass in the converter
-       decks takes the tt ramp at 0.8 Vpp to 43 CPU minutes with the same 128 codes, and the ss_cold ramp at 0.8 Vpp
-       takes about 46 (``doc/notes/latch-time-steps.md``, scratch runs on a loaded machine), still against 20
+       decks gives the same 128 codes on the tt ramp at 0.8 Vpp (``doc/notes/latch-time-steps.md``). With it the tt
+       ramp at 1.6 Vpp takes 38 CPU minutes run alone (``make review-r7``, ``review/r7.txt``), and the ss_cold ramp at
+       0.8 Vpp about 46 on a loaded machine, still against 20
        (pending row project:review:R7). In a 16-conversion run 79 % of the time is device evaluation, over about
        1,850 Newton iterations a conversion. The converter holds 2,850 transistors, 1,914 of them in the
        sequencer's standard cells, which draw every finger as a device; the specification has each decision clock

@@ -98,8 +98,8 @@ error, which made the codes dither at tt and ss_cold (`doc/notes/latch-time-step
 | Calibration mode, dec bits not following their trims / timed-out conversions, tt | 0 / 0 | 0 | signoff run, calmode |
 | Same at ss_cold | 0 of 72 / 0 | 0 | `make review-r2r3` |
 | Time-out over the longest search with comparator stand-ins, tt / ss_cold / ff_hot | 1.26 / 1.25 / 1.24 (ff_hot 0.01 under) | 1.25 to 1.3 | `make review-timeout` |
-| CPU time of one ramp, tt / ss_cold, 0.8 Vpp, with device bypass | 43 / about 46 minutes (63 / 73 without) | 20 minutes at tt | scratch runs of the ramp deck (`make review-r7` without bypass) |
-| CPU time of a decision run, ss_cold / a cal run, tt | 22 s / about 44 s | | `make review-r7` |
+| CPU time of one ramp with device bypass, tt 1.6 Vpp run alone / ss_cold 0.8 Vpp on a loaded machine | 38 / about 46 minutes (63 / 73 without) | 20 minutes at tt | `make review-r7` (tt), a scratch run (ss_cold) |
+| CPU time of a decision run, ss_cold / a cal run, tt | 20 s / about 52 s | | `make review-r7` |
 | Block benches at five crossed corners | see `review/crossed.md` | | `make review-crossed` |
 
 The ramps at tt are plotted in `doc/plots/ramp_tt_0v8.png` and `doc/plots/ramp_tt_1v6.png`, made by
