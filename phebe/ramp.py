@@ -60,6 +60,17 @@ def code_reversals(codes):
     return int(np.sum(np.diff(codes) < 0))
 
 
+def _ramp_samples(codes, vid):
+    """Codes and inputs as arrays, checked to be equal lists of two samples or more on a rising ramp."""
+    codes = np.asarray(codes)
+    vid = np.asarray(vid, dtype=float)
+    if codes.shape != vid.shape or codes.size < 2:
+        raise ValueError("codes and inputs must be equal lists of two samples or more")
+    if np.any(np.diff(vid) <= 0):
+        raise ValueError("ramp inputs must increase")
+    return codes, vid
+
+
 def transition_errors(codes, vid, fs_vpp):
     """Distance in LSB from each transition's ideal place to the midpoint of the two samples that bracket it.
 
@@ -67,15 +78,10 @@ def transition_errors(codes, vid, fs_vpp):
     whose codes straddle it, rising or falling, brackets it, and the worst of those midpoints counts. A transition
     that the ramp never crosses lies beyond one end, and is placed half a step past that end.
     """
-    codes = np.asarray(codes)
-    vid = np.asarray(vid, dtype=float)
-    if codes.shape != vid.shape or codes.size < 2:
-        raise ValueError("codes and inputs must be equal lists of two samples or more")
+    codes, vid = _ramp_samples(codes, vid)
     if np.any((codes < 0) | (codes >= CODES)) or np.any(codes != np.round(codes)):
         raise ValueError(f"codes must be whole numbers from 0 to {CODES - 1}")
     step = np.diff(vid)
-    if np.any(step <= 0):
-        raise ValueError("ramp inputs must increase")
     lsb = fs_vpp / CODES
     middle = (vid[:-1] + vid[1:]) / 2
     errors = np.empty(CODES - 1)
@@ -100,12 +106,7 @@ def transfer_fit(codes, vid, fs_vpp):
     above 1 means transitions sit closer to mid-scale than ideal, as when the references act small. The offset is
     positive when the transitions sit above their ideal places.
     """
-    codes = np.asarray(codes)
-    vid = np.asarray(vid, dtype=float)
-    if codes.shape != vid.shape or codes.size < 2:
-        raise ValueError("codes and inputs must be equal lists of two samples or more")
-    if np.any(np.diff(vid) <= 0):
-        raise ValueError("ramp inputs must increase")
+    codes, vid = _ramp_samples(codes, vid)
     lsb = fs_vpp / CODES
     ideal = []
     found = []
