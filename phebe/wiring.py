@@ -122,6 +122,27 @@ def mirror_differences(couplings):
     return worst
 
 
+def own_plates():
+    """The other plate of each sampling capacitor, both ways.
+
+    The fringe between a capacitor's own plates acts as more Cs, so the plate budgets leave it out and it is
+    printed on its own.
+    """
+    result = {}
+    for s in SLICES:
+        plates = [(f"x{s}_xsampler_sig_top_{side}", f"{s}b{side}") for side in "pn"]
+        plates += [(f"x{s}_xsampler_thr_top_{side}", f"x{s}_xsampler_thr_bottom_{side}") for side in "pn"]
+        for top, bottom in plates:
+            result[top] = {bottom}
+            result[bottom] = {top}
+    return result
+
+
+def plate_fringes(couplings):
+    return {net: sum(couplings.get(tuple(sorted((net, other))), 0.0) for other in others)
+            for net, others in own_plates().items()}
+
+
 def largest(total, nets):
     missing = [net for net in nets if net not in total]
     if missing:
@@ -132,13 +153,15 @@ def largest(total, nets):
 def figures(couplings):
     """Each budgeted figure in fF, with the net that sets it and its budget."""
     total = totals(couplings)
+    fringe = plate_fringes(couplings)
+    wiring = {net: capacitance - fringe.get(net, 0.0) for net, capacitance in total.items()}
     bottoms = [f"{s}b{side}" for s in SLICES for side in "pn"]
     bottoms += [f"x{s}_xsampler_thr_bottom_{side}" for s in SLICES for side in "pn"]
     tops = [f"x{s}_xsampler_{kind}_top_{side}" for s in SLICES for kind in ("sig", "thr") for side in "pn"]
     inputs = [f"x{s}_{net}" for s in SLICES for net in ("cip", "cin", "crp", "crn")]
     result = {
-        "bottom_plate_ff": (*largest(total, bottoms), BOTTOM_PLATE),
-        "top_plate_ff": (*largest(total, tops), TOP_PLATE),
+        "bottom_plate_ff": (*largest(wiring, bottoms), BOTTOM_PLATE),
+        "top_plate_ff": (*largest(wiring, tops), TOP_PLATE),
         "comparator_input_ff": (*largest(total, inputs), TOP_PLATE),
         "top_ff": (*largest(total, ["top"]), TOP),
     }
@@ -178,6 +201,7 @@ def main(argv):
         print(f"wiring: {error}", file=sys.stderr)
         return 1
     print(f"wiring_total_ff = {sum(couplings.values()):.1f}")
+    print(f"plate_fringe_ff = {max(plate_fringes(couplings).values()):.3f}")
     misses = 0
     for name, (figure, where, budget) in result.items():
         print(f"{name} = {figure:.3f}")

@@ -109,3 +109,15 @@ def test_main_without_netlist_fails(monkeypatch, tmp_path):
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
     assert wiring.main(["wiring"]) == 2
     assert wiring.main(["wiring", str(tmp_path / "none.spice")]) == 1
+
+
+def test_own_plate_fringe_is_not_plate_wiring(tmp_path, capsys):
+    couplings = base_couplings()
+    couplings[("lobp", "xlo_xsampler_sig_top_p")] = 11.0
+    couplings[("lobn", "xlo_xsampler_sig_top_n")] = 11.0
+    couplings[("lobp", "xlo_xsampler_sig_top_n")] = 4.0
+    result = figures_of(couplings, tmp_path)
+    assert result["bottom_plate_ff"][:2] == (pytest.approx(5.0), "lobp")
+    assert result["top_plate_ff"][0] == pytest.approx(5.0)
+    assert wiring.main(["wiring", str(tmp_path / "stage.spice")]) == 0
+    assert "plate_fringe_ff = 11.000" in capsys.readouterr().out
