@@ -3,7 +3,7 @@
 # MIM array
 set cap_unit 1.0
 set cap_rows 15
-set cap_pitch 2.5
+set cap_pitch 3.8
 set row_pitch 1.85
 set trim_pitch 3.8
 
@@ -43,96 +43,104 @@ set w_trim_inverter 0.42
 set w_trim_on {0.42 0.75 1.5 3.0}
 set w_trim_off {0.42 0.42 0.5 1.0}
 
-# finger widths
+# finger widths, channel track pitch, half width of the corridor under and over the middle of a slice
 set finger_n 4
 set finger_p 6
+set track_pitch 1.2
+set corridor 10.5
 
 set out_dir [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
 file mkdir $out_dir
 
-# devices of one slice: name, kind, W, L, drain, gate, source, body
+# devices of one slice: name, kind, W, L, drain, gate, source
 set sampler_devices [list \
-    [list minp nlvt $w_input_n 0.15 bp sig_trk vip vss] \
-    [list mipp plvt $w_input_p $l_input_p bp sig_trkb vip vdd] \
-    [list mcnp nlvt $w_cal_n 0.15 tp cal_trk bp vss] \
-    [list mcpp plvt $w_cal_p $l_switch_p bp cal_trkb tp vdd] \
-    [list mvp nlvt $w_bottom_vcm 0.15 bp vcm_on vcm vcm] \
-    [list mtp nlvt $w_top 0.15 sig_top_p top vcm vcm] \
-    [list minn nlvt $w_input_n 0.15 bn sig_trk vin vss] \
-    [list mipn plvt $w_input_p $l_input_p bn sig_trkb vin vdd] \
-    [list mcnn nlvt $w_cal_n 0.15 tn cal_trk bn vss] \
-    [list mcpn plvt $w_cal_p $l_switch_p bn cal_trkb tn vdd] \
-    [list mvn nlvt $w_bottom_vcm 0.15 bn vcm_on vcm vcm] \
-    [list mtn nlvt $w_top 0.15 sig_top_n top vcm vcm] \
-    [list mshort nlvt $w_top_short 0.15 sig_top_p top sig_top_n vcm] \
-    [list mstp nlvt $w_fold 0.15 cip straight sig_top_n vcm] \
-    [list mstn nlvt $w_fold 0.15 cin straight sig_top_p vcm] \
-    [list mxp nlvt $w_fold 0.15 cip crossed sig_top_p vcm] \
-    [list mxn nlvt $w_fold 0.15 cin crossed sig_top_n vcm] \
-    [list mrcp nlvt $w_reset 0.15 vcm top cip vcm] \
-    [list mrcn nlvt $w_reset 0.15 vcm top cin vcm] \
-    [list mtnp nlvt $w_cal_n 0.15 tp thr_trk thr_bottom_p vss] \
-    [list mtpp plvt $w_cal_p $l_switch_p thr_bottom_p thr_trkb tp vdd] \
-    [list mhp nlvt $w_bottom_vcm 0.15 thr_bottom_p hold vcm vcm] \
-    [list mttp nlvt $w_top 0.15 thr_top_p top vcm vcm] \
-    [list mtnn nlvt $w_cal_n 0.15 tn thr_trk thr_bottom_n vss] \
-    [list mtpn plvt $w_cal_p $l_switch_p thr_bottom_n thr_trkb tn vdd] \
-    [list mhn nlvt $w_bottom_vcm 0.15 thr_bottom_n hold vcm vcm] \
-    [list mttn nlvt $w_top 0.15 thr_top_n top vcm vcm] \
-    [list mtshort nlvt $w_top_short 0.15 thr_top_p top thr_top_n vcm] \
-    [list mfp nlvt $w_fold 0.15 crp thr_fold thr_top_n vcm] \
-    [list mfn nlvt $w_fold 0.15 crn thr_fold thr_top_p vcm] \
-    [list mdp nlvt $w_fold 0.15 crp vss thr_top_p vcm] \
-    [list mdn nlvt $w_fold 0.15 crn vss thr_top_n vcm] \
-    [list mrrp nlvt $w_reset 0.15 vcm top crp vcm] \
-    [list mrrn nlvt $w_reset 0.15 vcm top crn vcm] \
+    [list minp nlvt $w_input_n 0.15 bp sig_trk vip] \
+    [list mipp plvt $w_input_p $l_input_p bp sig_trkb vip] \
+    [list mcnp nlvt $w_cal_n 0.15 tp cal_trk bp] \
+    [list mcpp plvt $w_cal_p $l_switch_p bp cal_trkb tp] \
+    [list mvp nlvt $w_bottom_vcm 0.15 bp vcm_on vcm] \
+    [list mtp nlvt $w_top 0.15 sig_top_p top vcm] \
+    [list minn nlvt $w_input_n 0.15 bn sig_trk vin] \
+    [list mipn plvt $w_input_p $l_input_p bn sig_trkb vin] \
+    [list mcnn nlvt $w_cal_n 0.15 tn cal_trk bn] \
+    [list mcpn plvt $w_cal_p $l_switch_p bn cal_trkb tn] \
+    [list mvn nlvt $w_bottom_vcm 0.15 bn vcm_on vcm] \
+    [list mtn nlvt $w_top 0.15 sig_top_n top vcm] \
+    [list mshortp nlvt $w_top_short 0.15 sig_top_p top sig_top_n] \
+    [list mshortn nlvt $w_top_short 0.15 sig_top_n top sig_top_p] \
+    [list mstp nlvt $w_fold 0.15 cip straight sig_top_n] \
+    [list mstn nlvt $w_fold 0.15 cin straight sig_top_p] \
+    [list mxp nlvt $w_fold 0.15 cip crossed sig_top_p] \
+    [list mxn nlvt $w_fold 0.15 cin crossed sig_top_n] \
+    [list mrcp nlvt $w_reset 0.15 vcm top cip] \
+    [list mrcn nlvt $w_reset 0.15 vcm top cin] \
+    [list mtnp nlvt $w_cal_n 0.15 tp thr_trk thr_bottom_p] \
+    [list mtpp plvt $w_cal_p $l_switch_p thr_bottom_p thr_trkb tp] \
+    [list mhp nlvt $w_bottom_vcm 0.15 thr_bottom_p hold vcm] \
+    [list mttp nlvt $w_top 0.15 thr_top_p top vcm] \
+    [list mtnn nlvt $w_cal_n 0.15 tn thr_trk thr_bottom_n] \
+    [list mtpn plvt $w_cal_p $l_switch_p thr_bottom_n thr_trkb tn] \
+    [list mhn nlvt $w_bottom_vcm 0.15 thr_bottom_n hold vcm] \
+    [list mttn nlvt $w_top 0.15 thr_top_n top vcm] \
+    [list mtshortp nlvt $w_top_short 0.15 thr_top_p top thr_top_n] \
+    [list mtshortn nlvt $w_top_short 0.15 thr_top_n top thr_top_p] \
+    [list mfp nlvt $w_fold 0.15 crp thr_fold thr_top_n] \
+    [list mfn nlvt $w_fold 0.15 crn thr_fold thr_top_p] \
+    [list mdp nlvt $w_fold 0.15 crp vss thr_top_p] \
+    [list mdn nlvt $w_fold 0.15 crn vss thr_top_n] \
+    [list mrrp nlvt $w_reset 0.15 vcm top crp] \
+    [list mrrn nlvt $w_reset 0.15 vcm top crn] \
 ]
 
 set comparator_devices [list \
-    [list mrlp p $w_reset_p 0.15 latch_p ck vdd vdd] \
-    [list mplp p $w_latch_p $l_latch latch_p latch_n vdd vdd] \
-    [list mpln p $w_latch_p $l_latch latch_n latch_p vdd vdd] \
-    [list mrln p $w_reset_p 0.15 latch_n ck vdd vdd] \
-    [list mrip p $w_reset_p 0.15 integ_p ck vdd vdd] \
-    [list mrin p $w_reset_p 0.15 integ_n ck vdd vdd] \
-    [list mbpp p $w_buffer_p 0.15 outp latch_p vdd vdd] \
-    [list mbpn p $w_buffer_p 0.15 outn latch_n vdd vdd] \
-    [list msbp p $w_step_p 0.15 step_b top vdd vdd] \
-    [list mtbp p $w_sign 0.15 ts_b ts vdd vdd] \
-    [list mnlp n $w_latch_n $l_latch latch_p latch_n integ_p vss] \
-    [list mnln n $w_latch_n $l_latch latch_n latch_p integ_n vss] \
-    [list mksp n $w_kick $l_input_pair ck cip ck vss] \
-    [list msp n $w_input_pair $l_input_pair integ_p cip tail vss] \
-    [list mrn n $w_input_pair $l_input_pair integ_p crn tail vss] \
-    [list mkrn n $w_kick $l_input_pair ck crn ck vss] \
-    [list mtail n $w_tail 0.15 tail ck vss vss] \
-    [list mkrp n $w_kick $l_input_pair ck crp ck vss] \
-    [list mrp n $w_input_pair $l_input_pair integ_n crp tail vss] \
-    [list msn n $w_input_pair $l_input_pair integ_n cin tail vss] \
-    [list mksn n $w_kick $l_input_pair ck cin ck vss] \
-    [list mbnp n $w_buffer_n 0.15 outp latch_p vss vss] \
-    [list mbnn n $w_buffer_n 0.15 outn latch_n vss vss] \
-    [list msbn n $w_step_n 0.15 step_b top vss vss] \
-    [list mtbn n $w_sign 0.15 ts_b ts vss vss] \
-    [list muph n $w_rail_select 0.15 rise step_b vth vss] \
-    [list mupl n $w_rail_select 0.15 rise top vtl vss] \
-    [list mdnh n $w_rail_select 0.15 fall top vth vss] \
-    [list mdnl n $w_rail_select 0.15 fall step_b vtl vss] \
-    [list mspu n $w_rail_sign 0.15 rail_p ts rise vss] \
-    [list mspd n $w_rail_sign 0.15 rail_p ts_b fall vss] \
-    [list msnu n $w_rail_sign 0.15 rail_n ts_b rise vss] \
-    [list msnd n $w_rail_sign 0.15 rail_n ts fall vss] \
+    [list mrlp p $w_reset_p 0.15 latch_p ck vdd] \
+    [list mplp p $w_latch_p $l_latch latch_p latch_n vdd] \
+    [list mpln p $w_latch_p $l_latch latch_n latch_p vdd] \
+    [list mrln p $w_reset_p 0.15 latch_n ck vdd] \
+    [list mrip p $w_reset_p 0.15 integ_p ck vdd] \
+    [list mrin p $w_reset_p 0.15 integ_n ck vdd] \
+    [list mbpp p $w_buffer_p 0.15 outp latch_p vdd] \
+    [list mbpn p $w_buffer_p 0.15 outn latch_n vdd] \
+    [list msbp p $w_step_p 0.15 step_b top vdd] \
+    [list mtbp p $w_sign 0.15 ts_b ts vdd] \
+    [list mnlp n $w_latch_n $l_latch latch_p latch_n integ_p] \
+    [list mnln n $w_latch_n $l_latch latch_n latch_p integ_n] \
+    [list mksp n $w_kick $l_input_pair ck cip ck] \
+    [list msp n $w_input_pair $l_input_pair integ_p cip tail] \
+    [list mrn n $w_input_pair $l_input_pair integ_p crn tail] \
+    [list mkrn n $w_kick $l_input_pair ck crn ck] \
+    [list mtail n $w_tail 0.15 tail ck vss] \
+    [list mkrp n $w_kick $l_input_pair ck crp ck] \
+    [list mrp n $w_input_pair $l_input_pair integ_n crp tail] \
+    [list msn n $w_input_pair $l_input_pair integ_n cin tail] \
+    [list mksn n $w_kick $l_input_pair ck cin ck] \
+    [list mbnp n $w_buffer_n 0.15 outp latch_p vss] \
+    [list mbnn n $w_buffer_n 0.15 outn latch_n vss] \
+    [list msbn n $w_step_n 0.15 step_b top vss] \
+    [list mtbn n $w_sign 0.15 ts_b ts vss] \
+    [list muph n $w_rail_select 0.15 rise step_b vth] \
+    [list mupl n $w_rail_select 0.15 rise top vtl] \
+    [list mdnh n $w_rail_select 0.15 fall top vth] \
+    [list mdnl n $w_rail_select 0.15 fall step_b vtl] \
+    [list mspu n $w_rail_sign 0.15 rail_p ts rise] \
+    [list mspd n $w_rail_sign 0.15 rail_p ts_b fall] \
+    [list msnu n $w_rail_sign 0.15 rail_n ts_b rise] \
+    [list msnd n $w_rail_sign 0.15 rail_n ts fall] \
 ]
 for {set bit 0} {$bit < 4} {incr bit} {
     set on [lindex $w_trim_on $bit]
     set off [lindex $w_trim_off $bit]
     lappend comparator_devices \
-        [list mip$bit p $w_trim_inverter 0.15 tm${bit}_b tm$bit vdd vdd] \
-        [list min$bit n $w_trim_inverter 0.15 tm${bit}_b tm$bit vss vss] \
-        [list monp$bit n $on 0.15 plate_p$bit tm$bit rail_p vss] \
-        [list moffp$bit n $off 0.15 plate_p$bit tm${bit}_b vtl vss] \
-        [list monn$bit n $on 0.15 plate_n$bit tm$bit rail_n vss] \
-        [list moffn$bit n $off 0.15 plate_n$bit tm${bit}_b vtl vss]
+        [list mip$bit p $w_trim_inverter 0.15 tm${bit}_b tm$bit vdd] \
+        [list min$bit n $w_trim_inverter 0.15 tm${bit}_b tm$bit vss] \
+        [list monp$bit n $on 0.15 plate_p$bit tm$bit rail_p] \
+        [list moffp$bit n $off 0.15 plate_p$bit tm${bit}_b vtl] \
+        [list monn$bit n $on 0.15 plate_n$bit tm$bit rail_n] \
+        [list moffn$bit n $off 0.15 plate_n$bit tm${bit}_b vtl]
+}
+set device_table {}
+foreach device [concat $sampler_devices $comparator_devices] {
+    dict set device_table [lindex $device 0] [lrange $device 1 end]
 }
 
 # nets shared by both slices, and slice ports with their stage names
@@ -142,25 +150,22 @@ set stage_ports {vdd vss vcm vip vin tp tn lobp lobn hibp hibn sig_trk sig_trkb 
     top hold vcmlo vcmhi straight crossed thr_fold cklo ckhi lop lon hip hin vtl vth
     lots lotm3 lotm2 lotm1 lotm0 hits hitm3 hitm2 hitm1 hitm0}
 
-# stage name of a slice net
 proc stage_net {slice net} {
     global shared_nets
     if {$net in $shared_nets} {return $net}
     set ports {bp {lobp hibp} bn {lobn hibn} vcm_on {vcmlo vcmhi} ck {cklo ckhi} outp {lop hip} outn {lon hin}
         ts {lots hits} tm3 {lotm3 hitm3} tm2 {lotm2 hitm2} tm1 {lotm1 hitm1} tm0 {lotm0 hitm0}}
     if {[dict exists $ports $net]} {
-        set name [lindex [dict get $ports $net] [expr {$slice eq "hi"}]]
-    } else {
-        set name ${slice}_$net
+        return [lindex [dict get $ports $net] [expr {$slice eq "hi"}]]
     }
-    return $name
+    return ${slice}_$net
 }
 
 # geometry helpers, in um on the 5 nm grid
 
 proc grid {v} {return [expr {round($v * 200.0)}]}
 
-# Devices are drawn in row coordinates; the upper row is the lower one turned upside down about y_origin.
+# Devices are drawn in row coordinates; a row above the array is turned upside down about its y_origin.
 set y_origin 0.0
 set y_sign 1
 proc row_y_of {y} {return [expr {$::y_origin + $::y_sign * $y}]}
@@ -168,10 +173,8 @@ proc row_y_of {y} {return [expr {$::y_origin + $::y_sign * $y}]}
 proc rect {layer x1 y1 x2 y2} {
     set y1 [row_y_of $y1]
     set y2 [row_y_of $y2]
-    if {$x1 > $x2} {set t $x1; set x1 $x2; set x2 $t}
-    if {$y1 > $y2} {set t $y1; set y1 $y2; set y2 $t}
-    if {!$::painting} return
-    box values [grid $x1] [grid $y1] [grid $x2] [grid $y2]
+    box values [grid [expr {min($x1, $x2)}]] [grid [expr {min($y1, $y2)}]] \
+        [grid [expr {max($x1, $x2)}]] [grid [expr {max($y1, $y2)}]]
     paint $layer
 }
 
@@ -180,37 +183,21 @@ proc square {layer x y size} {
     rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
 }
 
-# via1 with its metal pads, m1 to m2
 proc via1_at {x y} {
     square m1 $x $y 0.32
     square m2 $x $y 0.38
     square via1 $x $y 0.26
 }
 
-# Vertical drops onto the m3 tracks of a channel: m2 from the devices of the row beside it, m4 from the array.
-# Every row has its channel between it and the array.
-set channel B
-array set drops_B {}
-array set drops_T {}
+# A drop joins a terminal to its net's track in the channel of the row being drawn.
+set channel C1
 proc drop {net x y {layer m2}} {
-    lappend ::drops_$::channel\($net) [list $x [row_y_of $y] $layer]
+    lappend ::drops($::channel,$net) [list $x [row_y_of $y] $layer]
 }
 
 proc fingers {kind w} {
-    global finger_n finger_p
-    set limit [expr {[string match p* $kind] ? $finger_p : $finger_n}]
+    set limit [expr {[string match p* $kind] ? $::finger_p : $::finger_n}]
     return [expr {int(ceil(double($w) / $limit - 1e-9))}]
-}
-
-# x of the gate, drain and source drops of a transistor whose cell starts at x0
-proc terminals {kind w l x0 dir} {
-    set fingers [fingers $kind $w]
-    set pitch [expr {0.33 + $l}]
-    set xd [expr {$x0 + $dir * 0.6}]
-    set middle_odd [expr {2 * ((($fingers + 1) / 2) / 2) + 1}]
-    set xdr [expr {$xd + $dir * (0.145 + $middle_odd * $pitch)}]
-    set xs [expr {$xd + $dir * (0.29 + $fingers * $pitch + 0.45)}]
-    return [list [expr {$x0 + $dir * 0.25}] $xdr $xs]
 }
 
 # One transistor, fingers vertical. The gate joins below the diffusion and is taken out at the left (right when
@@ -225,21 +212,22 @@ proc transistor {kind w l drain gate source x0 dir} {
         plvt {set gate_type pfetlvt; set diff pdiff; set contact pdiffc}
         p {set gate_type pfet; set diff pdiff; set contact pdiffc}
     }
-    lassign [terminals $kind $w $l $x0 $dir] xg xdr xs
     set pitch [expr {0.33 + $l}]
     set xd [expr {$x0 + $dir * 0.6}]
-    set diff_width [expr {0.29 + $fingers * $pitch}]
+    set xg [expr {$x0 + $dir * 0.25}]
+    set middle_odd [expr {2 * ((($fingers + 1) / 2) / 2) + 1}]
+    set xdr [expr {$xd + $dir * (0.145 + $middle_odd * $pitch)}]
+    set xs [expr {$xd + $dir * (0.29 + $fingers * $pitch + 0.45)}]
 
     # diffusion and gates
-    rect $diff $xd 0 [expr {$xd + $dir * $diff_width}] $wf
+    rect $diff $xd 0 [expr {$xd + $dir * (0.29 + $fingers * $pitch)}] $wf
     for {set f 0} {$f < $fingers} {incr f} {
         set a [expr {$xd + $dir * (0.31 + $f * $pitch)}]
         set b [expr {$a + $dir * $l}]
         rect poly $a -0.46 $b [expr {$wf + 0.13}]
         rect $gate_type $a 0 $b $wf
     }
-    set last_gate [expr {$xd + $dir * (0.31 + ($fingers - 1) * $pitch + $l)}]
-    rect poly [expr {$x0 + $dir * 0.085}] -0.46 $last_gate -0.13
+    rect poly [expr {$x0 + $dir * 0.085}] -0.46 [expr {$xd + $dir * (0.31 + ($fingers - 1) * $pitch + $l)}] -0.13
 
     # gate contact
     square pc $xg -0.295 0.17
@@ -249,7 +237,6 @@ proc transistor {kind w l drain gate source x0 dir} {
     drop $gate $xg -0.295
 
     # stripes
-    set even_x {}
     set odd_x {}
     for {set s 0} {$s <= $fingers} {incr s} {
         set c [expr {$xd + $dir * (0.145 + $s * $pitch)}]
@@ -258,7 +245,7 @@ proc transistor {kind w l drain gate source x0 dir} {
         rect mcon [expr {$c - 0.085}] 0.06 [expr {$c + 0.085}] [expr {$wf - 0.06}]
         if {$s % 2 == 0} {
             rect m1 [expr {$c - 0.115}] -0.6 [expr {$c + 0.115}] $wf
-            lappend even_x $c
+            if {$s == 0} {set first_even $c}
         } else {
             rect m1 [expr {$c - 0.115}] 0 [expr {$c + 0.115}] [expr {$wf + 0.6}]
             lappend odd_x $c
@@ -266,55 +253,27 @@ proc transistor {kind w l drain gate source x0 dir} {
     }
 
     # source side: even stripes, out past the diffusion
-    rect m1 [expr {[lindex $even_x 0] - $dir * 0.115}] -0.6 [expr {$xs + $dir * 0.16}] -0.28
+    rect m1 [expr {$first_even - $dir * 0.115}] -0.6 [expr {$xs + $dir * 0.16}] -0.28
     via1_at $xs -0.44
     drop $source $xs -0.44
 
     # drain side: odd stripes, out above
-    set first [lindex $odd_x 0]
-    set last [lindex $odd_x end]
-    rect m1 [expr {$first - $dir * 0.16}] [expr {$wf + 0.28}] [expr {$last + $dir * 0.16}] [expr {$wf + 0.6}]
+    rect m1 [expr {[lindex $odd_x 0] - $dir * 0.16}] [expr {$wf + 0.28}] [expr {[lindex $odd_x end] + $dir * 0.16}] [expr {$wf + 0.6}]
     via1_at $xdr [expr {$wf + 0.44}]
     drop $drain $xdr [expr {$wf + 0.44}]
 
     return [expr {$xs + $dir * 0.35}]
 }
 
-# Body tap strip under a row section, taken up at its start.
-proc tap_strip {kind net xa xb} {
+proc tap_strip {kind xa xb} {
     if {$kind eq "ntap"} {set diff nsubdiff; set contact nsc} else {set diff psubdiff; set contact psc}
-    rect $diff $xa -1.41 $xb -0.84
-    rect $contact [expr {min($xa, $xb) + 0.12}] -1.29 [expr {max($xa, $xb) - 0.12}] -0.96
-    rect li [expr {min($xa, $xb) + 0.04}] -1.29 [expr {max($xa, $xb) - 0.04}] -0.96
-    rect mcon [expr {min($xa, $xb) + 0.12}] -1.29 [expr {max($xa, $xb) - 0.12}] -0.96
-    rect m1 [expr {min($xa, $xb) + 0.06}] -1.32 [expr {max($xa, $xb) - 0.06}] -0.93
-}
-
-# A row section of one body, placed outward from x_start in direction dir.
-proc section {slice names x_start dir} {
-    global device_table
-    set x [expr {$x_start + $dir * 0.6}]
-    set tap_x [expr {$x_start + $dir * 0.3}]
-    foreach entry $names {
-        lassign [split $entry /] name share
-        lassign [dict get $device_table $name] kind w l drain gate source
-        if {$share ne ""} {set w [expr {double($w) / $share}]}
-        set x [transistor $kind $w $l [stage_net $slice $drain] [stage_net $slice $gate] [stage_net $slice $source] $x $dir]
-    }
-    set x_end [expr {$x + $dir * 0.3}]
-    return [list $tap_x $x_end]
-}
-
-proc section_width {names} {
-    global device_table
-    set width 0.9
-    foreach entry $names {
-        lassign [split $entry /] name share
-        lassign [dict get $device_table $name] kind w l
-        if {$share ne ""} {set w [expr {double($w) / $share}]}
-        set width [expr {$width + 1.69 + [fingers $kind $w] * (0.33 + $l)}]
-    }
-    return $width
+    set left [expr {min($xa, $xb)}]
+    set right [expr {max($xa, $xb)}]
+    rect $diff $left -1.41 $right -0.84
+    rect $contact [expr {$left + 0.12}] -1.29 [expr {$right - 0.12}] -0.96
+    rect li [expr {$left + 0.04}] -1.29 [expr {$right - 0.04}] -0.96
+    rect mcon [expr {$left + 0.12}] -1.29 [expr {$right - 0.12}] -0.96
+    rect m1 [expr {$left + 0.06}] -1.32 [expr {$right - 0.06}] -0.93
 }
 
 proc body_drop {net x} {
@@ -322,25 +281,36 @@ proc body_drop {net x} {
     drop $net $x -1.125
 }
 
+# A row section of one body, placed outward from x_start in direction dir. A name with /2 is half of the
+# device, drawn once on each side of the slice.
+proc section {slice names x_start dir} {
+    global device_table
+    set x [expr {$x_start + $dir * 0.6}]
+    foreach entry $names {
+        lassign [split $entry /] name share
+        lassign [dict get $device_table $name] kind w l drain gate source
+        if {$share ne ""} {set w [expr {double($w) / $share}]}
+        set x [transistor $kind $w $l [stage_net $slice $drain] [stage_net $slice $gate] [stage_net $slice $source] $x $dir]
+    }
+    return [expr {$x + $dir * 0.3}]
+}
+
 proc well_section {slice body names x dir} {
-    global finger_p
-    lassign [section $slice $names $x $dir] tap end
-    body_drop $body $tap
+    set end [section $slice $names $x $dir]
+    body_drop $body [expr {$x + $dir * 0.3}]
     if {$body eq "vss"} {
-        tap_strip ptap vss $x $end
+        tap_strip ptap $x $end
     } else {
-        tap_strip ntap vdd $x $end
-        rect nwell [expr {$x - $dir * 0.3}] -1.7 [expr {$end + $dir * 0.3}] [expr {$finger_p + 0.5}]
+        tap_strip ntap $x $end
+        rect nwell [expr {$x - $dir * 0.3}] -1.7 [expr {$end + $dir * 0.3}] [expr {$::finger_p + 0.5}]
     }
     return $end
 }
 
-# Isolated p-well for the switches at vcm of both slices, in a deep n-well whose n-well ring is tied to vdd
+# Isolated p-well for switches at vcm, in a deep n-well whose n-well ring is tied to vdd
 proc isolated_well {left right} {
-    global finger_n axis_gap
-    tap_strip ptap vcm $left $right
-    body_drop vcm [expr {-$axis_gap + 0.2}]
-    body_drop vcm [expr {$axis_gap - 0.2}]
+    global finger_n
+    tap_strip ptap $left $right
     set dn_left [expr {$left - 1.6}]
     set dn_right [expr {$right + 1.6}]
     set dn_bottom -3.2
@@ -363,51 +333,12 @@ proc isolated_well {left right} {
     }
 }
 
-# Capacitor array. Columns of 15 units run outward from the axis, the hi slice mirroring the lo slice. The signal
-# and threshold pairs take four groups of four, each group the one before turned by a column, so that their
-# centroids coincide. No column stands beside its partner of the other polarity, whose bottom plate swings the
-# other way, and sp stands beside hn exactly as often as sn beside hp.
-set sampler_group {sp hp sn hn}
-set column_kinds {dp tp tn dn}
-for {set g 0} {$g < 4} {incr g} {
-    set column_kinds [concat $column_kinds $sampler_group]
-    set sampler_group [concat [lindex $sampler_group end] [lrange $sampler_group 0 end-1]]
-}
-set column_nets {
-    dp {cip vtl} dn {cin vtl} tp {crp {plate_p3 plate_p2 plate_p1 plate_p0}} tn {crn {plate_n3 plate_n2 plate_n1 plate_n0}}
-    sp {sig_top_p bp} sn {sig_top_n bn} hp {thr_top_p thr_bottom_p} hn {thr_top_n thr_bottom_n}
-}
-# trim segments from the bottom, bit 3 to bit 0: rows, the row above the via to its line (-1: beside the last
-# unit), and the line's offset from the column centre
-set trim_segments {{0 7 1 1.04} {8 11 9 0.35} {12 13 13 -0.35} {14 14 -1 -1.04}}
-
-set column_x(lo) {}
-set column_x(hi) {}
-foreach {slice dir} {lo -1 hi 1} {
-    set x [expr {$dir * $cap_pitch / 2.0}]
-    set previous [expr {$cap_pitch / 2.0}]
-    set first 1
-    foreach kind $column_kinds {
-        set width [expr {[string match t? $kind] ? $trim_pitch : $cap_pitch}]
-        if {!$first} {set x [expr {$x + $dir * ($previous + $width / 2.0)}]}
-        set first 0
-        lappend column_x($slice) $x
-        set previous [expr {$width / 2.0}]
-    }
-    set side_x($slice) [expr {$x + $dir * ($previous + $cap_pitch / 2.0)}]
-}
-
-set plate [expr {$cap_unit / 2.0 + 0.14}]
-set device_top [expr {$finger_p + 0.6}]
-set track_pitch 1.2
-
 proc unit {x y} {
-    global cap_unit
-    square mimcap $x $y $cap_unit
+    square mimcap $x $y $::cap_unit
     square mimcc $x $y 0.5
 }
 
-# Dummy unit with its top plate strapped to the ring beside it (dx, dy point away from the array)
+# Dummy unit with its top plate strapped to the m3 ring beside it (dx, dy point away from the array)
 proc dummy {x y dx dy} {
     unit $x $y
     set vx [expr {$x + $dx * 0.8}]
@@ -417,21 +348,60 @@ proc dummy {x y dx dy} {
     square via3 $vx $vy 0.32
 }
 
-# Rows are 1.85 um apart within a trim segment, and the full pitch apart where a trim segment or the dummy
-# ring begins, since the MIM must keep 1.34 um from an unrelated bottom plate (capm.11). Every column uses the
-# same rows.
+# Capacitor array
+
+# Columns of each slice, outer end first. The sampler columns keep every net's centroid on the slice's axis,
+# and the inner eight mirror the outer eight with each net swapped for its partner, so every net of a pair
+# meets the same neighbours as its partner. Dummy columns (V) on the slice's axis and at the ends of the
+# sampler groups give the signal and threshold columns like surroundings.
+set outer_columns {sp hp sn hn sn hn sp hp}
+set partner_column {sp sn sn sp hp hn hn hp}
+set inner_columns [lreverse [lmap kind $outer_columns {dict get $partner_column $kind}]]
+set slice_columns [concat $outer_columns {V tn dp V dn tp V} $inner_columns]
+set column_nets {
+    sp {sig_top_p bp} sn {sig_top_n bn} hp {thr_top_p thr_bottom_p} hn {thr_top_n thr_bottom_n}
+    dp {cip vtl} dn {cin vtl} tp {crp {plate_p3 plate_p2 plate_p1 plate_p0}} tn {crn {plate_n3 plate_n2 plate_n1 plate_n0}}
+}
+# trim segments from the bottom, bit 3 to bit 0: rows, the row above the via to its line (-1: beside the last
+# unit), and the line's offset from the column centre, outward
+set trim_segments {{0 7 1 1.04} {8 11 9 0.35} {12 13 13 -0.35} {14 14 -1 -1.04}}
+set segment_pitch 2.5
+
+# column centres, the middle V of the stage on x = 0 and the lo slice on the left
+set columns {}
+set x [expr {-$cap_pitch / 2.0}]
+foreach kind [lreverse $slice_columns] {
+    set width [expr {[string match t? $kind] ? $trim_pitch : $cap_pitch}]
+    set x [expr {$x - $width / 2.0}]
+    lappend columns [list lo $kind $x]
+    set x [expr {$x - $width / 2.0}]
+}
+foreach column $columns {
+    lassign $column slice kind x
+    lappend columns [list hi $kind [expr {-$x}]]
+}
+lappend columns {mid V 0.0}
+set slice_axis(lo) [lindex [lindex $columns [expr {[llength $inner_columns] + 3}]] 2]
+set slice_axis(hi) [expr {-$slice_axis(lo)}]
+set outward(lo) -1
+set outward(hi) 1
+
+set plate [expr {$cap_unit / 2.0 + 0.14}]
+
+# Rows are 1.85 um apart within a trim segment, and 2.5 um apart where a trim segment or the dummy ring
+# begins, since the MIM must keep 1.34 um from an unrelated bottom plate (capm.11).
 proc cap_y {row} {
-    global array_base row_pitch cap_pitch cap_rows trim_segments
+    global array_base row_pitch segment_pitch cap_rows trim_segments
     set y [expr {$array_base + $row * $row_pitch}]
     foreach first [concat [lmap segment $trim_segments {lindex $segment 0}] $cap_rows] {
-        if {$row >= $first} {set y [expr {$y + $cap_pitch - $row_pitch}]}
+        if {$row >= $first} {set y [expr {$y + $segment_pitch - $row_pitch}]}
     }
     return $y
 }
 
 # A bottom-plate line runs in m2 under its column and the dummy row, and turns to m4 on a m3 pad clear of the
 # MIM; neighbouring lines of a trim column turn at two heights.
-proc bottom_exit {net x via_y level} {
+proc bottom_exit {channel net x via_y level} {
     set y [expr {$::transition_y - 1.3 * $level}]
     square m2 $x $via_y 0.38
     rect m2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] $via_y
@@ -439,371 +409,300 @@ proc bottom_exit {net x via_y level} {
     square via2 $x $y 0.28
     rect m3 [expr {$x - 0.22}] [expr {$y - 0.2}] [expr {$x + 0.22}] [expr {$y + 0.75}]
     square via3 $x [expr {$y + 0.5}] 0.32
-    lappend ::drops_B($net) [list $x [expr {$y + 0.5}] m4]
+    lappend ::drops($channel,$net) [list $x [expr {$y + 0.5}] m4]
 }
 
 proc draw_array {} {
-    global column_kinds column_x column_nets cap_rows row_pitch trim_segments plate side_x transition_y
+    global columns column_nets cap_rows row_pitch trim_segments plate transition_y cap_pitch slice_axis
     set bottom_dummy_y [cap_y -1]
     set top_dummy_y [cap_y $cap_rows]
     set last_row [cap_y [expr {$cap_rows - 1}]]
     set transition_y [expr {$bottom_dummy_y - 2.7}]
 
-    foreach {slice dir} {lo -1 hi 1} {
-        foreach kind $column_kinds x $column_x($slice) {
-            lassign [dict get $column_nets $kind] top bottoms
-            for {set row 0} {$row < $cap_rows} {incr row} {unit $x [cap_y $row]}
+    foreach column $columns {
+        lassign $column slice kind x
+        for {set row 0} {$row < $cap_rows} {incr row} {unit $x [cap_y $row]}
+        rect m4 [expr {$x - 0.35}] [expr {[cap_y 0] - 0.35}] [expr {$x + 0.35}] [expr {$last_row + 0.35}]
 
-            # top plates: a m4 strip over the column, carried up to the upper channel
-            rect m4 [expr {$x - 0.35}] [expr {[cap_y 0] - 0.35}] [expr {$x + 0.35}] [expr {$last_row + 0.35}]
-            lappend ::drops_T([stage_net $slice $top]) [list $x $last_row m4]
+        # dummy column: plate joined to the ring, top strapped to the top ring row
+        if {$kind eq "V"} {
+            rect m3 [expr {$x - $plate}] $bottom_dummy_y [expr {$x + $plate}] $top_dummy_y
+            rect m4 [expr {$x - 0.35}] $last_row [expr {$x + 0.35}] [expr {$top_dummy_y + 0.2}]
+            square via3 $x $top_dummy_y 0.32
+            continue
+        }
 
-            # bottom plates; via2 keeps 0.1 um from the MIM, so the vias sit between units or on side tabs
-            if {[string match t? $kind]} {
-                foreach segment $trim_segments bottom $bottoms level {0 1 0 1} {
-                    lassign $segment first last via_row offset
-                    set line_x [expr {$x + $dir * $offset}]
-                    rect m3 [expr {$x - 0.75}] [expr {[cap_y $first] - $plate}] [expr {$x + 0.75}] [expr {[cap_y $last] + $plate}]
-                    if {$via_row < 0} {
-                        set via_y [cap_y $last]
-                    } else {
-                        set via_y [expr {[cap_y $via_row] - $row_pitch / 2.0}]
-                    }
-                    if {abs($offset) > 0.4} {
-                        rect m3 $x [expr {$via_y - 0.3}] [expr {$line_x + $dir * ($offset > 0 ? 0.22 : -0.22)}] [expr {$via_y + 0.3}]
-                    }
-                    square via2 $line_x $via_y 0.28
-                    bottom_exit [stage_net $slice $bottom] $line_x $via_y $level
+        # top plates rise to the upper channel, the comparator inputs on to the core's channel
+        lassign [dict get $column_nets $kind] top bottoms
+        set top [stage_net $slice $top]
+        lappend ::drops(T1,$top) [list $x $last_row m4]
+        if {$kind in {dp dn tp tn}} {lappend ::drops(T2,$top) [list $x $last_row m4]}
+
+        # bottom plates; via2 keeps 0.1 um from the MIM, so the vias sit between units or on side tabs
+        if {[string match t? $kind]} {
+            set dir [expr {$x > $slice_axis($slice) ? 1 : -1}]
+            foreach segment $trim_segments bottom $bottoms level {0 1 0 1} {
+                lassign $segment first last via_row offset
+                set line_x [expr {$x + $dir * $offset}]
+                rect m3 [expr {$x - 0.75}] [expr {[cap_y $first] - $plate}] [expr {$x + 0.75}] [expr {[cap_y $last] + $plate}]
+                if {$via_row < 0} {
+                    set via_y [cap_y $last]
+                } else {
+                    set via_y [expr {[cap_y $via_row] - $row_pitch / 2.0}]
                 }
-            } else {
-                rect m3 [expr {$x - $plate}] [expr {[cap_y 0] - $plate}] [expr {$x + $plate}] [expr {$last_row + $plate}]
-                set via_y [expr {[cap_y 1] - $row_pitch / 2.0}]
-                square via2 $x $via_y 0.28
-                bottom_exit [stage_net $slice $bottoms] $x $via_y 0
+                if {abs($offset) > 0.4} {
+                    rect m3 $x [expr {$via_y - 0.3}] [expr {$line_x + $dir * ($offset > 0 ? 0.22 : -0.22)}] [expr {$via_y + 0.3}]
+                }
+                square via2 $line_x $via_y 0.28
+                bottom_exit C2 [stage_net $slice $bottom] $line_x $via_y $level
+            }
+        } else {
+            rect m3 [expr {$x - $plate}] [expr {[cap_y 0] - $plate}] [expr {$x + $plate}] [expr {$last_row + $plate}]
+            set via_y [expr {[cap_y 1] - $row_pitch / 2.0}]
+            square via2 $x $via_y 0.28
+            bottom_exit [expr {$kind in {dp dn} ? "C2" : "C1"}] [stage_net $slice $bottoms] $x $via_y 0
+        }
+    }
+
+    # Dummy ring tied to vss. In the top and bottom rows the dummies stand between the columns, where the
+    # column lines do not pass.
+    set xs [lsort -real [lmap column $columns {lindex $column 2}]]
+    set side [expr {[lindex $xs end] + $cap_pitch}]
+    rect m3 [expr {-$side - 1.0}] [expr {$bottom_dummy_y - 1.0}] [expr {$side + 1.0}] [expr {$bottom_dummy_y + $plate}]
+    rect m3 [expr {-$side - 1.0}] [expr {$top_dummy_y - $plate}] [expr {$side + 1.0}] [expr {$top_dummy_y + 1.0}]
+    foreach dir {-1 1} {
+        set x [expr {$dir * $side}]
+        rect m3 [expr {$x - $dir * $plate}] [expr {$bottom_dummy_y - 1.0}] [expr {$x + $dir * 1.0}] [expr {$top_dummy_y + 1.0}]
+        for {set row -1} {$row <= $cap_rows} {incr row} {dummy $x [cap_y $row] $dir 0}
+    }
+    set xs [concat [expr {-$side}] $xs $side]
+    for {set i 1} {$i < [llength $xs]} {incr i} {
+        set middle [expr {([lindex $xs $i] + [lindex $xs [expr {$i - 1}]]) / 2.0}]
+        dummy $middle $bottom_dummy_y 0 -1
+        dummy $middle $top_dummy_y 0 1
+    }
+    return [list [expr {-$side - 1.0}] [cap_y 7]]
+}
+
+# Rows: each side of a slice is the mirror of the other with every device swapped for its partner, the p side
+# outward. A section is a body, the names on the outer side, the names on the inner side and the gap after it.
+set rows {
+    B2 {0.4 {
+        vss {monn3 moffn3 monn2 moffn2 monn1 moffn1 monn0 moffn0 msnu msnd muph mupl min0 min1 msbn}
+            {monp3 moffp3 monp2 moffp2 monp1 moffp1 monp0 moffp0 mspu mspd mdnh mdnl min2 min3 mtbn} 1.5
+        vdd {mip0 mip1 msbp} {mip2 mip3 mtbp} 0}}
+    B1 {corridor {
+        vcm {mvp mhp} {mvn mhn} 2.8
+        vss {minp mcnp mtnp} {minn mcnn mtnn} 1.5
+        vdd {mipp mcpp mtpp} {mipn mcpn mtpn} 0}}
+    T1 {corridor {
+        vcm {mxp mstp mrcp mfn mdn mrrn mtp mttp mshortp/2 mtshortp/2}
+            {mxn mstn mrcn mfp mdp mrrp mtn mttn mshortn/2 mtshortn/2} 0}}
+    T2 {0.4 {
+        vss {mtail/2 mksp msp mrn mkrn mbnp mnlp} {mtail/2 mksn msn mrp mkrp mbnn mnln} 1.5
+        vdd {mplp mrlp mrip mbpp} {mpln mrln mrin mbpn} 0}}
+}
+
+proc draw_row {name origin sign} {
+    global rows slice_axis outward corridor
+    set ::channel [string map {B C} $name]
+    set ::y_origin $origin
+    set ::y_sign $sign
+    lassign [dict get $rows $name] start sections
+    if {$start eq "corridor"} {set start $corridor}
+    foreach slice {lo hi} {
+        set isolated {}
+        foreach side {outer inner} {
+            set dir [expr {$side eq "outer" ? $outward($slice) : -$outward($slice)}]
+            set x [expr {$slice_axis($slice) + $dir * $start}]
+            foreach {body outer inner gap} $sections {
+                set names [set $side]
+                if {$body eq "vcm"} {
+                    set end [section $slice $names $x $dir]
+                    body_drop vcm [expr {$x + $dir * 0.3}]
+                    lappend isolated $end
+                } else {
+                    set end [well_section $slice $body $names $x $dir]
+                }
+                set x [expr {$end + $dir * $gap}]
             }
         }
+        if {$isolated ne ""} {isolated_well [tcl::mathfunc::min {*}$isolated] [tcl::mathfunc::max {*}$isolated]}
     }
-
-    # Dummy ring, every unit strapped top to bottom and the ring tied to vss. In the top and bottom rows the
-    # dummies stand between the columns, where the column lines do not pass.
-    set ring_left [expr {$side_x(lo) - 1.0}]
-    set ring_right [expr {$side_x(hi) + 1.0}]
-    rect m3 $ring_left [expr {$bottom_dummy_y - 1.0}] $ring_right [expr {$bottom_dummy_y + $plate}]
-    rect m3 $ring_left [expr {$top_dummy_y - $plate}] $ring_right [expr {$top_dummy_y + 1.0}]
-    foreach {slice dir} {lo -1 hi 1} {
-        set xs $side_x($slice)
-        rect m3 [expr {$xs - $dir * $plate}] [expr {$bottom_dummy_y - 1.0}] [expr {$xs + $dir * 1.0}] [expr {$top_dummy_y + 1.0}]
-        for {set row -1} {$row <= $cap_rows} {incr row} {dummy $xs [cap_y $row] $dir 0}
-        set columns $column_x($slice)
-        for {set i 1} {$i < [llength $columns]} {incr i} {
-            set middle [expr {([lindex $columns $i] + [lindex $columns [expr {$i - 1}]]) / 2.0}]
-            dummy $middle $bottom_dummy_y 0 -1
-            dummy $middle $top_dummy_y 0 1
-        }
-    }
-    dummy 0 $bottom_dummy_y 0 -1
-    dummy 0 $top_dummy_y 0 1
-    rect m3 -0.3 [expr {$bottom_dummy_y - 1.7}] 0.3 [expr {$bottom_dummy_y - 0.9}]
-    rect m4 -0.225 [expr {$bottom_dummy_y - 1.7}] 0.225 [expr {$bottom_dummy_y - 0.9}]
-    square via3 0 [expr {$bottom_dummy_y - 1.45}] 0.32
-    lappend ::drops_B(vss) [list 0 [expr {$bottom_dummy_y - 1.45}] m4]
 }
+
+# Channels: tracks given by hand, the first next to the row. A net of a pair runs beside its partner with a
+# vss track on the far side of each, so both meet the same neighbours; vss/N are those shield tracks.
+set channels {
+    C1 {vss vdd vcm sig_trk sig_trkb cal_trk cal_trkb thr_trk thr_trkb hold vcm_on vss/1 vip vin vss/2 tp tn vss/3
+        thr_bottom_p thr_bottom_n vss/4 bp bn vss/5}
+    C2 {vss vdd {} top {} step_b ts ts_b tm0 tm1 tm2 tm3 tm0_b tm1_b tm2_b tm3_b vth vtl rise fall vss/1 rail_p rail_n
+        vss/2 plate_p0 plate_n0 vss/3 plate_p1 plate_n1 vss/4 plate_p2 plate_n2 vss/5 plate_p3 plate_n3 vss/6}
+    T1 {vcm vdd {} top {} straight crossed thr_fold vss cip cin vss/1 crp crn vss/2 sig_top_p sig_top_n vss/3
+        thr_top_p thr_top_n vss/4}
+    T2 {vdd vss outp outn vss/1 latch_p latch_n vss/2 integ_p integ_n vss/3 tail ck vss/4 cip cin vss/5 crp crn vss/6}
+}
+set pairs {vip vin tp tn}
+foreach {p n} {bp bn thr_bottom_p thr_bottom_n sig_top_p sig_top_n thr_top_p thr_top_n cip cin crp crn
+        latch_p latch_n integ_p integ_n outp outn rail_p rail_n plate_p0 plate_n0 plate_p1 plate_n1
+        plate_p2 plate_n2 plate_p3 plate_n3} {
+    foreach slice {lo hi} {lappend pairs [stage_net $slice $p] [stage_net $slice $n]}
+}
+
+# Supplies and top are carried between channels by risers at the left of the block
+set risers {vss vdd vcm top}
+
+# Heights, from the bottom row up. A channel's track i lies at base + i * step.
+proc track_count {name} {return [llength [dict get $::channels $name]]}
+set origin(B2) 0.0
+set base(C2) [expr {$finger_p + 1.1}]
+set origin(B1) [expr {$base(C2) + ([track_count C2] - 1) * $track_pitch + 4.6}]
+set base(C1) [expr {$origin(B1) + $finger_p + 1.1}]
+set array_base 0.0
+set array_base [expr {$base(C1) + ([track_count C1] - 1) * $track_pitch + 5.0 - [cap_y -1]}]
+set last_base [expr {[cap_y $cap_rows] + 2.8}]
+set origin(T1) [expr {$last_base + ([track_count T1] - 1) * $track_pitch + 7.2}]
+set base(T1) [expr {$origin(T1) - 7.2}]
+set last_base [expr {$origin(T1) + 4.6}]
+set origin(T2) [expr {$last_base + ([track_count T2] - 1) * $track_pitch + 7.2}]
+set base(T2) [expr {$origin(T2) - 7.2}]
+set step(C1) $track_pitch
+set step(C2) $track_pitch
+set step(T1) [expr {-$track_pitch}]
+set step(T2) [expr {-$track_pitch}]
 
 load phebe_stage
 snap internal
-set painting 1
 
-set device_table {}
-foreach device [concat $sampler_devices $comparator_devices] {
-    dict set device_table [lindex $device 0] [lrange $device 1 end]
-}
-set bottom_vcm_devices {mvp mvn mhp mhn}
-set top_vcm_devices {}
-foreach device $sampler_devices {
-    set name [lindex $device 0]
-    if {[lindex $device end] eq "vcm" && $name ni $bottom_vcm_devices} {lappend top_vcm_devices $name}
-}
-set trim_n {}
-set trim_p {}
-for {set bit 0} {$bit < 4} {incr bit} {
-    lappend trim_n min$bit monp$bit moffp$bit monn$bit moffn$bit
-    lappend trim_p mip$bit
-}
-# The devices driven by top sit nearest the axis, where its riser is, because a slow fall of top would let
-# the top plates open after the input switches.
-set lower_sections [list \
-    vss {msbn mupl mdnh muph mdnl} \
-    vdd {msbp mtbp} \
-    vss {minp minn mcnp mcnn mtnp mtnn} \
-    vdd {mipp mipn mcpp mcpn mtpp mtpn} \
-    vss [concat {mspu mspd msnu msnd mtbn} $trim_n] \
-    vdd $trim_p \
-]
+draw_row B2 $origin(B2) 1
+draw_row B1 $origin(B1) 1
+draw_row T1 $origin(T1) -1
+draw_row T2 $origin(T2) -1
+set ::y_origin 0.0
+set ::y_sign 1
+lassign [draw_array] ring_x ring_y
 
-# Comparator core, mirrored about its own axis so that each node of the pair sees the same wiring. The tail
-# device is drawn as two halves, one on each side of the axis.
-set core_n_inner {mtail/2 mksn msn mrp mkrp mbnn mnln}
-set core_p_inner {mpln mrln mrin mbpn}
-set core_n_outer {mtail/2 mksp msp mrn mkrn mbnp mnlp}
-set core_p_outer {mplp mrlp mrip mbpp}
-set axis_gap 1.0
-
-# Lower row, from the axis outward in each half: the bottom-plate switches at vcm, the trim step drivers, the
-# sampler's input and threshold switches, and the trim switches. Its channel takes the bottom plates.
-proc lower_row {} {
-    global bottom_vcm_devices lower_sections axis_gap row_extent
-    set ::channel B
-    set ::y_origin 0.0
-    set ::y_sign 1
-    foreach {slice dir} {lo -1 hi 1} {
-        lassign [section $slice $bottom_vcm_devices [expr {$dir * $axis_gap}] $dir] tap iso_end($slice)
-        set x [expr {$iso_end($slice) + $dir * 2.8}]
-        foreach {body names} $lower_sections {
-            set x [expr {[well_section $slice $body $names $x $dir] + $dir * 1.5}]
-        }
-        set row_extent(B,$slice) $x
+# extent of everything drawn so far, and the risers to its left
+set left 1e9
+set right -1e9
+foreach key [array names drops] {
+    foreach entry $drops($key) {
+        set left [expr {min($left, [lindex $entry 0])}]
+        set right [expr {max($right, [lindex $entry 0])}]
     }
-    isolated_well [expr {$iso_end(lo) - 0.2}] [expr {$iso_end(hi) + 0.2}]
 }
-
-# Upper row, upside down above the array: the top-plate, folding and reset switches at vcm, then the
-# comparator core. Its channel takes the top plates and the comparator inputs.
-proc upper_row {origin} {
-    global top_vcm_devices core_n_inner core_p_inner core_n_outer core_p_outer axis_gap row_extent
-    set ::channel T
-    set ::y_origin $origin
-    set ::y_sign -1
-    foreach {slice dir} {lo -1 hi 1} {
-        lassign [section $slice $top_vcm_devices [expr {$dir * $axis_gap}] $dir] tap iso_end($slice)
-
-        # the core's inner n-well keeps 4.5 um from the deep n-well
-        set inner [expr {$iso_end($slice) + $dir * 7.0}]
-        set p_width [section_width $core_p_inner]
-        set axis [expr {$inner + $dir * ($p_width + 1.5 + [section_width $core_n_inner])}]
-        well_section $slice vss $core_n_inner $axis [expr {-$dir}]
-        well_section $slice vdd $core_p_inner [expr {$inner + $dir * $p_width}] [expr {-$dir}]
-        set end [well_section $slice vss $core_n_outer $axis $dir]
-        tap_strip ptap vss [expr {$axis - $dir}] [expr {$axis + $dir}]
-        set x [expr {$end + $dir * 1.5}]
-        set row_extent(T,$slice) [expr {[well_section $slice vdd $core_p_outer $x $dir] + $dir * 1.5}]
-    }
-    isolated_well [expr {$iso_end(lo) - 0.2}] [expr {$iso_end(hi) + 0.2}]
-    set ::channel B
-    set ::y_origin 0.0
-    set ::y_sign 1
+set left [expr {min($left, $ring_x) - 1.5}]
+set block_left $left
+foreach net $risers {
+    set riser_x($net) $left
+    set left [expr {$left - 2.5}]
 }
+set right [expr {$right + 0.5}]
 
-# Track assignment: shortest spans first, each on the lowest track where it fits, so the local nets of a
-# block take the tracks nearest its devices. The two nets of a pair share a track where their spans allow.
-# A pair that cannot share one takes two tracks with its between net on the track in the middle, and the
-# tracks on either side are kept clear along its span, so that both nets see the same neighbours. A block
-# of nets takes consecutive tracks in its own order, where an empty name keeps a track clear.
-proc pack {spans} {
-    global partner between block
-    set tracks {}
-    set assignment {}
-    set by_net {}
-    foreach span $spans {dict set by_net [lindex $span 0] [lrange $span 1 2]}
-    foreach span [lsort -real -index 3 [lsort -index 0 $spans]] {
-        set net [lindex $span 0]
-        if {[dict exists $assignment $net]} continue
-        set group [list $net 0]
-        if {[info exists block($net)] && [dict size [dict filter $by_net script {member span} {
-                expr {$member in $block($net)}}]] == [llength [lsearch -all -inline -not $block($net) {}]]} {
-            set group {}
-            set offset 0
-            set clear {1e9 -1e9}
-            foreach member $block($net) {
-                if {$member ne ""} {
-                    lassign [dict get $by_net $member] left right
-                    set clear [list [expr {min($left, [lindex $clear 0])}] [expr {max($right, [lindex $clear 1])}]]
-                }
-                lappend group $member $offset
-                incr offset
-            }
-        } elseif {[info exists partner($net)] && [dict exists $by_net $partner($net)]
-                && ![dict exists $assignment $partner($net)]} {
-            lassign [dict get $by_net $net] left right
-            lassign [dict get $by_net $partner($net)] other_left other_right
-            if {$other_left > $right + 1.0 || $other_right < $left - 1.0} {
-                lappend group $partner($net) 0
-            } elseif {[info exists between($net)] && [dict exists $by_net $between($net)]
-                    && ![dict exists $assignment $between($net)]} {
-                lassign [dict get $by_net $between($net)] middle_left middle_right
-                set clear [list [expr {min($left, $other_left, $middle_left)}] [expr {max($right, $other_right, $middle_right)}]]
-                set group [list {} 0 $net 1 $between($net) 2 $partner($net) 3 {} 4]
-            }
-        }
-        set track 0
-        while 1 {
-            set fits 1
-            foreach {member offset} $group {
-                while {$track + $offset >= [llength $tracks]} {lappend tracks {}}
-                if {$member eq ""} {
-                    lassign $clear left right
-                } else {
-                    lassign [dict get $by_net $member] left right
-                }
-                foreach used [lindex $tracks [expr {$track + $offset}]] {
-                    if {$left < [lindex $used 1] + 1.0 && $right > [lindex $used 0] - 1.0} {set fits 0}
-                }
-            }
-            if {$fits} break
-            incr track
-        }
-        foreach {member offset} $group {
-            set t [expr {$track + $offset}]
-            if {$member eq ""} {
-                lset tracks $t [concat [lindex $tracks $t] [list $clear]]
-                continue
-            }
-            lset tracks $t [concat [lindex $tracks $t] [list [dict get $by_net $member]]]
-            dict set assignment $member $t
+# vss ring of the array onto its riser
+rect m3 [expr {$riser_x(vss) - 0.3}] [expr {$ring_y - 0.3}] $ring_x [expr {$ring_y + 0.3}]
+square via3 $riser_x(vss) $ring_y 0.32
+set riser_ys(vss) [list $ring_y]
+
+# Tracks in m3. An m2 drop lands with a via2, an m4 drop with a via3. Pairs span the mirror of each other
+# about their slice's axis, or both the union of the two for the stage's own pairs.
+proc mirror_span {net span} {
+    foreach slice {lo hi} {
+        if {[string match ${slice}* $net] || [string match x${slice}* $net]} {
+            set axis $::slice_axis($slice)
+            return [list [expr {2 * $axis - [lindex $span 1]}] [expr {2 * $axis - [lindex $span 0]}]]
         }
     }
-    return $assignment
+    return $span
 }
 
-# Span of each net's track. The shorter track of a pair is lengthened at its outer end to match the other.
-proc spans {name} {
-    upvar #0 $name drops
-    global partner
-    set ends {}
-    foreach net [array names drops] {
-        set xs [lsort -real [lmap drop $drops($net) {lindex $drop 0}]]
-        dict set ends $net [list [lindex $xs 0] [lindex $xs end]]
-    }
+foreach {name order} $channels {
     set spans {}
-    dict for {net span} $ends {
-        lassign $span left right
-        if {[info exists partner($net)] && [dict exists $ends $partner($net)]} {
-            lassign [dict get $ends $partner($net)] other_left other_right
-            set missing [expr {($other_right - $other_left) - ($right - $left)}]
-            if {$missing > 0} {
-                if {abs($left) > abs($right)} {set left [expr {$left - $missing}]} else {set right [expr {$right + $missing}]}
+    foreach entry $order {
+        set local [lindex [split $entry /] 0]
+        set nets [lsort -unique [list [stage_net lo $local] [stage_net hi $local]]]
+        foreach net $nets {
+            if {![info exists drops($name,$net)] && $entry eq $local} continue
+            set xs {}
+            if {[info exists drops($name,$net)] && $entry eq $local} {
+                set xs [lmap entry_drop $drops($name,$net) {lindex $entry_drop 0}]
             }
+            if {$net in $risers} {lappend xs $riser_x($net)}
+            if {$entry ne $local || $net in $::shared_nets} {lappend xs $block_left $right}
+            set key [expr {$entry eq $local ? $net : $entry}]
+            set span [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+            if {$net ni $::pairs} {
+                lassign [mirror_span $net $span] a b
+                set span [list [expr {min($a, [lindex $span 0])}] [expr {max($b, [lindex $span 1])}]]
+            }
+            dict set spans $key [concat $span [lsearch $order $entry] $entry]
         }
-        lappend spans [list $net $left $right [expr {$right - $left}]]
     }
-    return $spans
-}
-
-# pairs whose wiring should match
-foreach slice {lo hi} {
-    foreach {a b} {latch_p latch_n integ_p integ_n outp outn cip cin crp crn sig_top_p sig_top_n thr_top_p thr_top_n
-        bp bn thr_bottom_p thr_bottom_n rail_p rail_n plate_p0 plate_n0 plate_p1 plate_n1 plate_p2 plate_n2
-        plate_p3 plate_n3} {
-        set a [stage_net $slice $a]
-        set b [stage_net $slice $b]
-        set partner($a) $b
-        set partner($b) $a
+    foreach {p n} $::pairs {
+        if {![dict exists $spans $p] || ![dict exists $spans $n]} continue
+        lassign [dict get $spans $p] pl pr pi pe
+        lassign [dict get $spans $n] nl nr ni ne
+        if {$p in {vip tp}} {
+            set both [list [expr {min($pl, $nl)}] [expr {max($pr, $nr)}]]
+            dict set spans $p [concat $both $pi $pe]
+            dict set spans $n [concat $both $ni $ne]
+        } else {
+            lassign [mirror_span $n [list $nl $nr]] ml mr
+            set both [list [expr {min($pl, $ml)}] [expr {max($pr, $mr)}]]
+            dict set spans $p [concat $both $pi $pe]
+            dict set spans $n [concat [mirror_span $n $both] $ni $ne]
+        }
     }
-
-    # the latch pair runs either side of its clock
-    foreach net {latch_p latch_n} {set between([stage_net $slice $net]) [stage_net $slice ck]}
-
-    # Each bottom plate runs beside the other pair's plate that swings the same way at hold, and the two
-    # halves are kept apart by a clear track, as are the tracks outside.
-    set plates [lmap net {{} bn thr_bottom_n {} thr_bottom_p bp {}} {
-        expr {$net eq "" ? "" : [stage_net $slice $net]}
-    }]
-    foreach net $plates {if {$net ne ""} {set block($net) $plates}}
-}
-
-# Rows, array and risers are first laid out without paint for the spans that set the two channels.
-set painting 0
-set array_base 0
-lower_row
-upper_row 0
-draw_array
-set riser_x [expr {min($row_extent(B,lo), $row_extent(T,lo), $side_x(lo)) - 1.0}]
-set risers {}
-foreach net [lsort [array names drops_T]] {
-    if {![info exists drops_B($net)]} continue
-    if {$net eq "top"} {
-        # top rises on the axis, under the dummy between the two middle columns
-        set x 0
-    } else {
-        set x $riser_x
-        set riser_x [expr {$riser_x - 0.6}]
+    set partner_track {}
+    foreach {p n} $::pairs {
+        if {![dict exists $spans $p] || ![dict exists $spans $n]} continue
+        set track_p [expr {$base($name) + [lindex [dict get $spans $p] 2] * $step($name)}]
+        set track_n [expr {$base($name) + [lindex [dict get $spans $n] 2] * $step($name)}]
+        dict set partner_track $p $track_n
+        dict set partner_track $n $track_p
     }
-    lappend risers $net $x
-    lappend drops_B($net) [list $x riser m2]
-    lappend drops_T($net) [list $x riser m2]
-}
-set lower_tracks [pack [spans drops_B]]
-set upper_tracks [pack [spans drops_T]]
-set lower_count [expr {[tcl::mathfunc::max {*}[dict values $lower_tracks]] + 1}]
-set upper_count [expr {[tcl::mathfunc::max {*}[dict values $upper_tracks]] + 1}]
-set lower_base [expr {$device_top + 1.2}]
-set array_base [expr {$lower_base + $lower_count * $track_pitch + 8.0}]
-set upper_base [expr {[cap_y $cap_rows] + 2.5}]
-set upper_origin [expr {$upper_base + $upper_count * $track_pitch + 1.2 + $device_top}]
-
-array unset drops_B
-array unset drops_T
-set painting 1
-lower_row
-upper_row $upper_origin
-draw_array
-foreach {net x} $risers {
-    lappend drops_B($net) [list $x riser m2]
-    lappend drops_T($net) [list $x riser m2]
-}
-
-# Tracks in m3. An m2 drop lands with a via2, an m4 drop with a via3; a riser runs in m2 from its lower track
-# to its upper one.
-proc tracks {name assignment base} {
-    upvar #0 $name drops
-    global track_pitch
-    set ys {}
-    foreach net [array names drops] {
-        set y [expr {$base + 0.5 + [dict get $assignment $net] * $track_pitch}]
-        dict set ys $net $y
-        foreach drop $drops($net) {
+    foreach net_key [dict keys $spans] {
+        lassign [dict get $spans $net_key] a b index entry
+        set net [lindex [split $net_key /] 0]
+        set y [expr {$base($name) + $index * $step($name)}]
+        rect m3 [expr {$a - 0.2}] [expr {$y - 0.2}] [expr {$b + 0.2}] [expr {$y + 0.2}]
+        if {$net in $risers} {
+            square via3 $riser_x($net) $y 0.32
+            lappend riser_ys($net) $y
+        }
+        if {![info exists track_y($net)]} {set track_y($net) [list $a $y]}
+        if {$entry ne [lindex [split $entry /] 0] || ![info exists drops($name,$net)]} continue
+        set y_partner $y
+        if {[dict exists $partner_track $net]} {set y_partner [dict get $partner_track $net]}
+        foreach drop $drops($name,$net) {
             lassign $drop x y0 layer
-            if {$y0 eq "riser"} {
-                square via2 $x $y 0.28
-                square m2 $x $y 0.38
-                continue
-            }
+
+            # a drop of a pair runs on to its partner's track, so both nets of the pair cross the same tracks
+            set y_end [expr {abs($y_partner - $y0) > abs($y - $y0) ? $y_partner : $y}]
             if {$layer eq "m2"} {
-                rect m2 [expr {$x - 0.1}] [expr {min($y, $y0)}] [expr {$x + 0.1}] [expr {max($y, $y0)}]
+                rect m2 [expr {$x - 0.1}] [expr {min($y_end, $y0)}] [expr {$x + 0.1}] [expr {max($y_end, $y0)}]
+                square m2 $x $y_end 0.38
                 square m2 $x $y 0.38
-                square m2 $x $y0 0.38
                 square via2 $x $y 0.28
             } else {
-                rect m4 [expr {$x - 0.15}] [expr {min($y, $y0)}] [expr {$x + 0.15}] [expr {max($y, $y0)}]
+                rect m4 [expr {$x - 0.15}] [expr {min($y_end, $y0)}] [expr {$x + 0.15}] [expr {max($y_end, $y0)}]
+                square m4 $x $y_end 0.45
                 square m4 $x $y 0.45
                 square m4 $x $y0 0.45
                 square via3 $x $y 0.32
             }
         }
     }
-    foreach span [spans $name] {
-        lassign $span net left right
-        set y [dict get $ys $net]
-        rect m3 [expr {$left - 0.2}] [expr {$y - 0.2}] [expr {$right + 0.2}] [expr {$y + 0.2}]
-    }
-    return $ys
 }
-set lower_y [tracks drops_B $lower_tracks $lower_base]
-set upper_y [tracks drops_T $upper_tracks $upper_base]
-foreach {net x} $risers {
-    rect m2 [expr {$x - 0.1}] [dict get $lower_y $net] [expr {$x + 0.1}] [dict get $upper_y $net]
+foreach net $risers {
+    set ys [lsort -real $riser_ys($net)]
+    rect m4 [expr {$riser_x($net) - 0.25}] [expr {[lindex $ys 0] - 0.25}] [expr {$riser_x($net) + 0.25}] [expr {[lindex $ys end] + 0.25}]
 }
 
-# port labels on their tracks
+# port labels at the left end of their tracks
 set index 0
 foreach port $stage_ports {
-    if {[dict exists $lower_y $port]} {
-        set name drops_B
-        set y [dict get $lower_y $port]
-    } else {
-        set name drops_T
-        set y [dict get $upper_y $port]
-    }
-    set x [lindex [lsort -real [lmap drop [set ${name}($port)] {lindex $drop 0}]] 0]
+    lassign $track_y($port) x y
     box values [grid [expr {$x - 0.2}]] [grid [expr {$y - 0.2}]] [grid [expr {$x + 0.2}]] [grid [expr {$y + 0.2}]]
     label $port c m3
     port $port make [incr index]
