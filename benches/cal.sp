@@ -134,6 +134,8 @@ let magnitudes[1] = 1
 let threshold_lo = 0
 let threshold_hi = 0
 let clipped = 0
+let undecided = 0
+let widest = 0
 let pass = 0
 while pass < 4
   let m = magnitudes[pass]
@@ -183,6 +185,8 @@ while pass < 4
   let lo_end = lo_high
   let hi_start = hi_low
   let hi_end = hi_high
+  let lo_open = 1
+  let hi_open = 1
   let round = 0
   while round < rounds
     let lo_mid = (lo_low + lo_high)/2
@@ -201,26 +205,44 @@ while pass < 4
     let lo_below = v(lon_out)[n-1] gt v(half)[0]
     let hi_above = v(hip_out)[n-1] gt v(half)[0]
     let hi_below = v(hin_out)[n-1] gt v(half)[0]
-* a comparator still undecided at the end sits on its trip point; the calibration-mode runs below catch a
-* comparator that never decides
-    if lo_above eq lo_below
-      let lo_low = lo_mid
-      let lo_high = lo_mid
+* A comparator close to its trip point can take longer than the run, so an undecided point is run again for
+* 12 ns after the clock.
+    let lo_waiting = lo_open*(lo_above eq lo_below)
+    let hi_waiting = hi_open*(hi_above eq hi_below)
+    if lo_waiting or hi_waiting
+      tran 0.05n 18.1n
+      let n = length(v(lop_out))
+      let lo_above = v(lop_out)[n-1] gt v(half)[0]
+      let lo_below = v(lon_out)[n-1] gt v(half)[0]
+      let hi_above = v(hip_out)[n-1] gt v(half)[0]
+      let hi_below = v(hin_out)[n-1] gt v(half)[0]
     end
-    if hi_above eq hi_below
-      let hi_low = hi_mid
-      let hi_high = hi_mid
-    end
+* A point still undecided then, both outputs low or both high, is no side of the trip. It ends that comparator's
+* search, and the trip is known only to the bracket that the decided points left, which search_bracket_mv shows.
 * crossed fold: outp means the residue exceeds threshold and offset, so the trip lies lower
-    if lo_above
-      let lo_high = lo_mid
-    else
-      let lo_low = lo_mid
+    if lo_open
+      if lo_above eq lo_below
+        let lo_open = 0
+        let undecided = undecided + 1
+      else
+        if lo_above
+          let lo_high = lo_mid
+        else
+          let lo_low = lo_mid
+        end
+      end
     end
-    if hi_above
-      let hi_high = hi_mid
-    else
-      let hi_low = hi_mid
+    if hi_open
+      if hi_above eq hi_below
+        let hi_open = 0
+        let undecided = undecided + 1
+      else
+        if hi_above
+          let hi_high = hi_mid
+        else
+          let hi_low = hi_mid
+        end
+      end
     end
 * threshold as the line pair gives it when top starts to fall
 * The bottom plates are no measure: at ss_cold they swing by 20 mV while top falls, and where a read lands on that
@@ -244,6 +266,10 @@ while pass < 4
   if (hi_low - hi_start) lt resolution or (hi_end - hi_high) lt resolution
     let clipped = clipped + 1
   end
+  let lo_width = lo_high - lo_low
+  let hi_width = hi_high - hi_low
+  let bracket = lo_width gt hi_width ? lo_width : hi_width
+  let widest = bracket gt widest ? bracket : widest
   let trip_lo[pass] = (lo_low + lo_high)/2 - threshold_lo
   let trip_hi[pass] = (hi_low + hi_high)/2 - threshold_hi
   let trip_level[pass] = (lo_low + lo_high)/2
@@ -300,8 +326,25 @@ let average_step = trim_average_lo_mv gt trim_average_hi_mv ? trim_average_lo_mv
 let trim_step_mv = first_step gt average_step ? first_step : average_step
 let trim_range_mv = range_lo lt range_hi ? range_lo : range_hi
 let search_clipped = clipped
+let search_undecided = undecided
+let search_bracket_mv = 1e3*widest
 let threshold_mv = 1e3*(trip_level[0] - trip_lo[0])
 print offset_before_mv offset_zero_threshold_mv threshold_agreement_mv trim_step_mv trim_range_mv cal_fold_errors
-print search_clipped offset_lo offset_hi offset_zero_lo offset_zero_hi trim_step_lo_mv trim_step_hi_mv trim_average_lo_mv trim_average_hi_mv threshold_mv
+print search_clipped search_undecided search_bracket_mv offset_lo offset_hi offset_zero_lo offset_zero_hi
+print trim_step_lo_mv trim_step_hi_mv trim_average_lo_mv trim_average_hi_mv threshold_mv
+
+* trim range of each comparator left over its larger untrimmed offset, of the two thresholds
+* The range is measured with the sign bit set only, and taken to hold for the other sign as well. A search that
+* ran into its window leaves an offset or a range unknown, so no margin is printed then.
+let need_lo = abs(offset_lo) gt abs(offset_zero_lo) ? abs(offset_lo) : abs(offset_zero_lo)
+let need_hi = abs(offset_hi) gt abs(offset_zero_hi) ? abs(offset_hi) : abs(offset_zero_hi)
+let margin_lo = range_lo - need_lo
+let margin_hi = range_hi - need_hi
+let trim_margin_mv = margin_lo lt margin_hi ? margin_lo : margin_hi
+if clipped eq 0
+  print trim_margin_mv
+else
+  echo "cal: a search ran into its window, so no trim margin"
+end
 .endc
 .end

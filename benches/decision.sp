@@ -68,8 +68,11 @@ xlatn lon 0 0 0 vdd vdd latn sky130_fd_sc_hd__dlxtp_1
 op
 setplot const
 let threshold = op1.v(s4tp) - op1.v(s4tn)
-let low = threshold - 0.03
-let high = threshold + 0.03
+let window_low = threshold - 0.03
+let window_high = threshold + 0.03
+let low = window_low
+let high = window_high
+let undecided = 0
 let round = 0
 while round < 10
   let mid = (low + high)/2
@@ -79,48 +82,72 @@ while round < 10
   let n = length(v(lop))
   let above = v(lop)[n-1] gt v(half)[0]
   let below = v(lon)[n-1] gt v(half)[0]
-* a comparator still undecided at the end sits on the trip point
+* A comparator close to its trip point can take longer than the run, so an undecided point is run again for
+* 12 ns after the clock before it counts as undecided.
   if above eq below
-    let low = mid
-    let high = mid
+    tran 0.02n 15.5n
+    let n = length(v(lop))
+    let above = v(lop)[n-1] gt v(half)[0]
+    let below = v(lon)[n-1] gt v(half)[0]
   end
-  if above
-    let high = mid
+* a point with no side ends the search
+  if above eq below
+    let undecided = undecided + 1
+    let round = 10
   else
-    let low = mid
+    if above
+      let high = mid
+    else
+      let low = mid
+    end
   end
   let round = round + 1
   setplot const
 end
-let trip = (low + high)/2
+
+* an undecided point, or a bracket still at an end of the window, leaves the trip point unknown
+let found = undecided eq 0
+if low eq window_low
+  let found = 0
+end
+if high eq window_high
+  let found = 0
+end
+let undecided_points = undecided
+print undecided_points
+if found eq 0
+  echo "decision: trip point not found, so no decision time or trip offset"
+else
+  let trip = (low + high)/2
 
 * 5 mV either side, clock to output at half supply
-let delays = vector(2)
-let side = 0
-foreach overdrive 5e-3 -5e-3
-  let x = trip + $overdrive
-  alterparam x_diff = $&x
-  reset
-  tran 0.005n 5.5n
-  let h = v(half)[0]
-  let t_clock = vecmin(time + 1*(v(cklo) lt h))
-  if side eq 0
-    let t_out = vecmin(time + 1*(v(lop) lt h))
-  else
-    let t_out = vecmin(time + 1*(v(lon) lt h))
-  end
+  let delays = vector(2)
+  let side = 0
+  foreach overdrive 5e-3 -5e-3
+    let x = trip + $overdrive
+    alterparam x_diff = $&x
+    reset
+    tran 0.005n 5.5n
+    let h = v(half)[0]
+    let t_clock = vecmin(time + 1*(v(cklo) lt h))
+    if side eq 0
+      let t_out = vecmin(time + 1*(v(lop) lt h))
+    else
+      let t_out = vecmin(time + 1*(v(lon) lt h))
+    end
 * An output still low at the end of the run took longer than the run allows, so the rest of the run stands
 * in as a lower bound on its decision time.
-  if t_out gt 1e-6
-    echo "decision: no decision 5 mV from the trip point before the run ends"
-    let t_out = time[length(time) - 1]
+    if t_out gt 1e-6
+      echo "decision: no decision 5 mV from the trip point before the run ends"
+      let t_out = time[length(time) - 1]
+    end
+    let delays[side] = t_out - t_clock
+    let side = side + 1
+    setplot const
   end
-  let delays[side] = t_out - t_clock
-  let side = side + 1
-  setplot const
+  let t_decide_ns = 1e9*(delays[0] gt delays[1] ? delays[0] : delays[1])
+  let trip_offset_mv = 1e3*(trip - threshold)
+  print t_decide_ns trip_offset_mv
 end
-let t_decide_ns = 1e9*(delays[0] gt delays[1] ? delays[0] : delays[1])
-let trip_offset_mv = 1e3*(trip - threshold)
-print t_decide_ns trip_offset_mv
 .endc
 .end
