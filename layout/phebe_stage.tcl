@@ -486,6 +486,8 @@ proc draw_array {} {
 
 # Rows: each side of a slice is the mirror of the other with every device swapped for its partner, the p side
 # outward. A section is a body, the names on the outer side, the names on the inner side and the gap after it.
+# A gate contact faces the bar of the device before it, so the signal devices and their threshold copies come in
+# the same order, and the threshold top-plate switch stands apart so that neither top-plate switch faces the other.
 set rows {
     B2 {0.4 {
         vss {monn3 moffn3 monn2 moffn2 monn1 moffn1 monn0 moffn0 msnu msnd muph mupl min0 min1 msbn}
@@ -496,10 +498,11 @@ set rows {
         vss {minp mcnp mtnp} {minn mcnn mtnn} 1.5
         vdd {mipp mcpp mtpp} {mipn mcpn mtpn} 0}}
     T1 {corridor {
-        vcm {mxp mstp mrcp mfn mdn mrrn mtp mttp mshortp/2 mtshortp/2}
-            {mxn mstn mrcn mfp mdp mrrp mtn mttn mshortn/2 mtshortn/2} 0}}
+        vcm {mshortp/2 mxp mstp mrcp mtshortp/2 mdn mfn mrrn mtp}
+            {mshortn/2 mxn mstn mrcn mtshortn/2 mdp mfp mrrp mtn} 1.0
+        vcm {mttp} {mttn} 0}}
     T2 {0.4 {
-        vss {mtail/2 mksp msp mrn mkrn mbnp mnlp} {mtail/2 mksn msn mrp mkrp mbnn mnln} 1.5
+        vss {mksp msp mtail/2 mkrn mrn mbnp mnlp} {mksn msn mtail/2 mkrp mrp mbnn mnln} 1.5
         vdd {mplp mrlp mrip mbpp} {mpln mrln mrin mbpn} 0}}
 }
 
@@ -660,6 +663,16 @@ foreach {name order} $channels {
         set track_n [expr {$base($name) + [lindex [dict get $spans $n] 2] * $step($name)}]
         dict set partner_track $p $track_n
         dict set partner_track $n $track_p
+    }
+
+    # the fold lines' drops all run on to the farthest fold track, so each kicks its plates alike
+    set far {}
+    foreach net {straight crossed thr_fold} {
+        if {[dict exists $spans $net]} {lappend far [lindex [dict get $spans $net] 2]}
+    }
+    if {$far ne ""} {
+        set y_far [expr {$base($name) + [tcl::mathfunc::max {*}$far] * $step($name)}]
+        foreach net {straight crossed thr_fold} {dict set partner_track $net $y_far}
     }
     foreach net_key [dict keys $spans] {
         lassign [dict get $spans $net_key] a b index entry

@@ -44,44 +44,60 @@ trim plates and vtl pass between the array and their channels. The core is mirro
 tail drawn as two halves. The top-plate shorts are drawn as two halves too, one on each side with drain and source
 swapped, and LVS merges the halves.
 
+Within a row the signal devices and their reference copies follow each other in the same order, because each gate
+contact sits right beside the source bar of the device before it and so couples to that device's net. The core
+row reads kick device and input device for the signal pair, a tail half, then kick device and input device for the
+reference pair. The top-plate row reads short half, crossed and straight fold switches and reset switch for the
+signal pair, then short half, dummy and thr_fold fold switches and reset switch for the threshold pair, then the
+signal top-plate switch, and the threshold top-plate switch 1 um further on in a vcm section of its own. The note on
+kicks into the signal and reference sides gives the reason and the figures.
+
 ## Wiring
 
 Each channel is a list of tracks 1.2 um apart, the first next to its row. The two nets of a pair lie on neighbouring
 tracks with a vss track on the far side of each, so each net meets its partner and vss and nothing else along its
 run. A pair's lines span the mirror image of each other about the slice's axis, and each drop of a pair runs on to
-its partner's track, so both nets cross the same tracks. Shared lines (supplies, phase lines, vip/vin, tp/tn) span
-the whole block and are driven from its left end, where their ports are labelled. Slice lines span symmetrically
-about their slice's axis.
+its partner's track, so both nets cross the same tracks. In the same way the drops of straight, crossed and
+thr_fold all run on to the farthest of the three fold tracks. Shared lines (supplies, phase lines, vip/vin, tp/tn)
+span the whole block and are driven from its left end, where their ports are labelled. Slice lines span
+symmetrically about their slice's axis.
 
 Columns reach their lines as before: a top plate leaves upward as the m4 strip over its units, a bottom plate by
 via2 between two units, in m2 under the dummy row, then up to m4 on a m3 pad 1.34 um clear of the MIM.
 
 ## Results
 
-All figures are on the extracted layout (capacitance only) unless the schematic is named.
+Every figure is on the extracted layout (capacitance only) unless the schematic is named. The schematic figures
+come from the same commands with `--schematic`. The cal and gain runs were made with `--samples 0`, which leaves
+out the trim-margin row's eight mismatch samples.
 
 | Figure | Result | Budget or limit | Command |
 |---|---|---|---|
 | DRC, KLayout deck and Magic full rules | 0 and 0 | 0 | `signoff run signoff/phebe_stage.toml --only drc,lvs,pex` |
 | LVS | match | match | same run |
 | Area | 38,391 um2, 193.7 um by 198.3 um | | same run, phebe_stage.area_um2 |
-| Wiring, all nets | 3,371 fF | | same run, phebe_stage.wiring_fF |
-| Bottom plate, worst (hibp) | 77.5 fF | 20 fF | `python3 -m phebe.wiring build/extracted/phebe_stage.spice` after `signoff extract signoff/phebe_stage.toml phebe_stage` |
-| Top plate, worst (xhi_xsampler_sig_top_p) | 61.6 fF | 25 fF | same |
-| Comparator input, worst (xlo_crp) | 34.3 fF | 25 fF | same |
+| Wiring, all nets | 3,396 fF | | same run, phebe_stage.wiring_fF |
+| Bottom plate, worst (hibp) | 65.9 fF | 20 fF | `python3 -m phebe.wiring build/extracted/phebe_stage.spice` after `signoff extract signoff/phebe_stage.toml phebe_stage` |
+| Fringe between a capacitor's own plates | 11.6 fF | not budgeted | same |
+| Top plate, worst (xhi_xsampler_sig_top_p) | 50.2 fF | 25 fF | same |
+| Comparator input, worst (xlo_crp) | 34.8 fF | 25 fF | same |
 | top | 126.7 fF | 60 fF | same |
 | latch_p against latch_n | 0.043 fF | 0.2 fF | same |
 | integ_p against integ_n | 0.034 fF | 0.2 fF | same |
-| Signal against threshold top node | 0.06 fF | 1 fF | same |
+| Signal against threshold top plate | 1.20 fF | 1 fF | same |
 | A pair's net against its mirror, worst neighbour (tp/tn to vss) | 0.66 fF | 0.2 fF | same |
-| Decision time at 5 mV, ss_cold | 1.330 ns; 0.55 ns on the schematic | 1.6 ns | `signoff sim signoff/phebe_stage.toml decision --corner ss_cold --out build/layout-decision` |
-| Trip offset in the same run | -14.8 mV; -0.23 mV on the schematic | | same run |
-| Decision time and trip offset, tt / ff_hot | 0.870 / 0.675 ns, -11.6 / -9.9 mV | | same command at `--corner tt` and `--corner ff_hot` |
+| Decision time at 5 mV, tt / ss_cold / ff_hot | 0.865 / 1.375 / 0.665 ns; schematic 0.40 / 0.535 / 0.325 ns | 1.6 ns at ss_cold | `signoff sim signoff/phebe_stage.toml decision --corner CORNER` |
+| Trip offset, fold straight, tt / ss_cold / ff_hot | +0.21 / +0.26 / +0.67 mV; schematic +0.44 / -0.56 / +1.03 mV | within 1 mV of the schematic | same runs |
+| Offset at the stage-3 threshold, fold crossed, tt / ss_cold / ff_hot | 1.58 / 1.70 / 0.44 mV | 2.5 mV | `signoff sim signoff/phebe_stage.toml cal --corner CORNER --samples 0` |
+| Offset at zero threshold, same runs | 0.14 / 2.23 / 0.29 mV | 2.5 mV | same runs |
+| Widest bracket of the trip searches, same runs | 0.025 / 0.166 / 0.025 mV | 0.1 mV | same runs |
+| Smallest charge-sharing gain, tt / ss_cold / ff_hot | 0.449 / 0.496 / 0.398; schematic 0.560 / 0.600 / 0.513 | 0.5 | `signoff sim signoff/phebe_stage.toml gain --corner CORNER --samples 0` |
+| Signal against threshold path gain, same runs | 0.11 / 0.06 / 0.08 % | 0.3 % | same runs |
 | Planted fault stage_bottom_plate_via | lvs fails (each signal and threshold pair 56 units against 60) | fails | patch applied to a copy, `make layout`, `signoff run signoff/phebe_stage.toml --only lvs` there |
 
-The channel-routed cut before this one gave 2,905 fF of wiring, 36,817 um2, 1.295 ns at ss_cold, 86 fF on a bottom
-plate, 52 fF on a top plate, 38 fF on a comparator input, 111 fF on top, 1.9 fF between the latch nodes, 6.9 fF
-between signal and threshold top nodes and 14.8 fF as its worst mirror difference (the same commands on that cut).
+On the first hand-placed cut the same commands gave the same DRC, LVS and area, wiring within 0.5 fF on every
+budgeted net except the signal against threshold top plate (0.06 fF), 1.330 ns at ss_cold, and trip offsets of
+-11.6 / -14.8 / -9.9 mV. The schematic gains are those of the note on the gain rows.
 
 ## What the budgets cost
 
@@ -96,18 +112,25 @@ vss tracks that make the pairs match add to it.
 
 ## Open
 
-- The extracted stage's trip point sits 10 to 15 mV below the schematic's at every corner with the fold straight.
-  A copy of the decision deck (not committed) at ss_cold, 30 mV above the threshold, read the signal bottom plates
-  23.4 mV from their final value at the comparator clock against 12.0 mV for the threshold plates, because the
-  signal plates carry about 20 fF more wiring and the input switches' junctions. The lines that switch after
-  sampling also kick the signal side harder than the reference side: straight gives 3.27 fF into the two signal top
-  plates against thr_fold's 1.17 fF into the threshold top plates, and the slice's clock 6.3 fF into cip and cin
-  against 3.0 fF into crp and crn. The note on the first drawn stage's fold offset reads such unequal kicks as a
-  gain difference between the two paths. The cal bench has not been run on this cut.
-- top carries 127 fF against 60 fF, because it runs the whole width of two channels and a riser between them. In
-  the decision deck top falls through half supply at 2.499 ns, thr_trk at 2.517 ns and sig_trk at 2.548 ns, so
-  the threshold pair has 18 ps of margin.
-- Switches are not split under each column. Each net's four columns drop onto one line in the channel, and the
-  line reaches the net's switches in the row below the slice.
-- The script is about 715 lines against the 400 aimed for, a third of it the device tables and the drawing
-  primitives kept from the first cut.
+- The trip offsets with the fold straight are within 0.35 mV of the schematic's at tt and ff_hot and 0.82 mV at
+  ss_cold. What is left at ss_cold is mostly the signal bottom plates settling later than the threshold plates,
+  since they carry the input and calibration switches that the threshold plates do not. On a copy of an earlier
+  extraction of this cut (not committed), loading each threshold bottom plate to its signal plate's total, 21 fF
+  more, moved the trip offset at ss_cold by -0.29 mV.
+- At ss_cold the cal bench found a point 0.166 mV from a trip at which the comparator stayed undecided for 12 ns,
+  so the bracket row (0.1 mV) is missed there. tt and ff_hot leave full searches (0.025 mV).
+- The charge-sharing gain misses 0.5 at every corner (0.449 at tt, 0.398 at ff_hot). The schematic itself reads
+  0.513 at ff_hot. From Ctop/Cs = 1/g - 1, that leaves room for wiring of about 5 % of Cs on each top node, where
+  this drawing adds about 56 % (0.949 on the schematic, 1.513 extracted). The 25 fF plate and 25 fF input budgets
+  together are far more than 5 % of Cs, so the row at ff_hot needs a larger Cs or smaller top-node devices as well
+  as a lighter drawing.
+- The plate, comparator input and top budgets are missed by about the same amounts as on the first hand-placed cut,
+  because this cut keeps its floorplan. Switches are not split under each column, each net's four columns still
+  drop onto one line in the channel, and top still runs the width of two channels and a riser, because the trim
+  step drivers sit in the bottom row with the rail switches they drive.
+- The signal top plates carry 1.20 fF more than the threshold top plates. Most of it is crossed, whose fold
+  switches stand where the threshold path has dummies with their gates on vss. The gain rows between the paths are
+  met (0.06 to 0.11 %).
+- tp/tn to vss is 0.66 fF apart against the 0.2 fF budget. Moving the supply risers 2.5 um further out changed it
+  by 0.02 fF, so it is not the risers.
+- The script is about 730 lines against the 400 aimed for.
