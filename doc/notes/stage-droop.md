@@ -34,9 +34,10 @@ plates against vcm with their own drift, which shows which side leaks.
 The extracted rows come from `signoff sim signoff/phebe_stage.toml droop --corner CORNER` (with `--at fs_vpp=0.8`
 for the last range). The schematic rows come from the same deck and command on a scratch configuration that lists
 the four leaf cells with their xschem netlists under the converter's limits file, as the review configuration does.
-The drawn stage misses the stage_droop row (0.5 mV at ff_hot) by 1.8 mV, and the schematic stage reads 9.8 mV.
-The error budget states its lines in the 0.8 Vpp range, where the drawn stage reads 0.36 mV, but the row holds the
-1.6 Vpp range of the sign-off corners, where the top plates swing twice as far.
+The error budget states its lines in the 0.8 Vpp range, so two rows hold the droop at ff_hot: stage_droop at
+0.5 mV in the 0.8 Vpp range, where the drawn stage reads 0.36 mV and passes, and stage_droop_wide at 1.0 mV, the
+same share of an LSB, in the 1.6 Vpp range, where the top plates swing twice as far. The drawn stage misses the
+second by 1.3 mV, and the schematic stage reads 9.8 mV there.
 
 The drawn stage was being reworked while these runs were made. The extracted figures are from the layout script of
 commit 5217a82 with its uncommitted changes to the top-plate row and the fold-line drops. An earlier state of those
