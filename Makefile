@@ -9,6 +9,7 @@ CORNER ?= tt
 
 .PHONY: all setup netlists sim check test signoff review review-r1 review-r2r3 review-r4 review-r7 review-r9 review-offset review-power review-timeout
 .PHONY: review-crossed layout layout-plot
+.PHONY: review-residue-wait
 all: netlists layout
 
 netlists: $(NETLISTS)
@@ -133,3 +134,13 @@ review-timeout: netlists
 	@cat review/timeout_tt.txt review/timeout_ss_cold.txt review/timeout_ff_hot.txt > review/timeout.txt
 	@rm review/timeout_tt.txt review/timeout_ss_cold.txt review/timeout_ff_hot.txt
 	@cat review/timeout.txt
+
+# bottom plates of stages 3 to 5 against their residue lines at each comparator clock, 0.8 Vpp range
+review-residue-wait: netlists
+	@for corner in tt ss_cold ff_hot; do \
+	  $(RECORD) review/residue_wait_$$corner.txt signoff sim review/review.toml residue_wait --corner $$corner --at fs_vpp=0.8 \
+	    --out build/review-residue-wait-$$corner; \
+	done
+	@cat review/residue_wait_tt.txt review/residue_wait_ss_cold.txt review/residue_wait_ff_hot.txt > review/residue_wait.txt
+	@rm review/residue_wait_tt.txt review/residue_wait_ss_cold.txt review/residue_wait_ff_hot.txt
+	@cat review/residue_wait.txt

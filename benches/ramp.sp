@@ -49,11 +49,13 @@ cd0 dout0 0 10f
 * bypass=1 skips devices whose terminals did not move: the tt ramp took a third less CPU with the same 128 codes.
 .option klu trtol=3 bypass=1
 .save v(clk) v(done) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) i(vvdd) i(vvref)
+.save v(dec_valid) v(xadc.xsequencer.timeout) v(xadc.xsequencer.xtimeout.halfway) v(xadc.xsequencer.xtimeout.far)
 .tran 0.5n {tstop}
 .control
 run
 let ivdd = -i(vvdd)
 let ivref = -i(vvref)
 wrdata ramp.txt v(clk) v(done) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) ivdd ivref
+wrdata timeout.txt v(dec_valid) v(xadc.xsequencer.timeout) v(xadc.xsequencer.xtimeout.halfway) v(xadc.xsequencer.xtimeout.far)
 .endc
 .end

@@ -6,12 +6,15 @@ import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
+import numpy as np
+
 from phebe import ramp
 from phebe.waveforms import WaveformError, read_wrdata
 
 DROPPED = 2
 SAMPLES = 128
 NAMES = ["clk", "done", "dout4", "dout3", "dout2", "dout1", "dout0", "ivdd", "ivref"]
+TIMEOUT_NAMES = ["dec_valid", "timeout", "halfway", "far"]
 
 
 def parameter(name):
@@ -29,6 +32,7 @@ def main():
     vref = parameter("VREF")
     try:
         waves = read_wrdata(os.path.join(folder, "ramp.txt"), NAMES)
+        chain = read_wrdata(os.path.join(folder, "timeout.txt"), TIMEOUT_NAMES)
     except WaveformError as error:
         sys.exit(f"ramp: {error}")
 
@@ -58,6 +62,22 @@ def main():
     print(f"transfer_offset_lsb = {offset:.3f}")
     print(f"transition_error_after_gain_lsb = {left:.3f}")
     print(f"power_mw = {power * 1e3:.4f}")
+
+    # time-outs, and the time-out against this run's own slowest search
+    kept = edges[DROPPED:DROPPED + SAMPLES + 1]
+    try:
+        ended = ramp.timed_out(chain["dec_valid"], chain["timeout"], kept, vdd / 2)
+        print(f"timed_out_conversions = {int(ended.sum())}")
+        delays = ramp.timeout_delays(chain["halfway"], chain["far"], kept, vdd / 2)
+    except ValueError as error:
+        sys.exit(f"ramp: {error}")
+    read = delays[~np.isnan(delays)]
+    if read.size == 0:
+        sys.exit("ramp: no search lasted until the time-out chain turned, so its delay was not read")
+    print(f"note: time-out read from the chain's far end in {read.size} of {SAMPLES} conversions, "
+          f"{read.min() * 1e9:.3f} to {read.max() * 1e9:.3f} ns; the time-out net rises one gate later")
+    print(f"timeout_ns = {read.min() * 1e9:.3f}")
+    print(f"timeout_ratio = {read.min() / search.max():.4f}")
 
 
 if __name__ == "__main__":

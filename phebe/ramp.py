@@ -1,4 +1,4 @@
-"""Code checks and power of the converter's ramp bench."""
+"""Code checks, power and time-out of the converter's ramp bench."""
 
 import numpy as np
 
@@ -156,3 +156,58 @@ def average_power(supplies, start, periods, period):
         values = np.interp(grid, time, current)
         total += volts * np.trapezoid(values, grid)
     return total / (stop - start)
+
+
+def crossings(time, voltage, level, rising=True):
+    """Times at which a wave crosses level in one direction, interpolated between the samples around each crossing."""
+    time = np.asarray(time, dtype=float)
+    voltage = np.asarray(voltage, dtype=float)
+    above = voltage > level
+    if rising:
+        index = np.nonzero(above[1:] & ~above[:-1])[0]
+    else:
+        index = np.nonzero(~above[1:] & above[:-1])[0]
+    before, after = voltage[index], voltage[index + 1]
+    return time[index] + (level - before) / (after - before) * (time[index + 1] - time[index])
+
+
+def timed_out(valid, timeout, edges, level):
+    """Whether each conversion ended on the time-out.
+
+    valid and timeout are (time, voltage) pairs of dec_valid and the time-out net, and edges holds one sampling edge
+    more than there are conversions. A conversion counts when dec_valid reads low at the next sampling edge or when
+    the time-out net rises before it.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 2:
+        raise ValueError("need the sampling edges of one conversion and the next")
+    for name, (time, _) in (("dec_valid", valid), ("time-out", timeout)):
+        if time[0] > edges[0] or time[-1] < edges[-1]:
+            raise ValueError(f"the {name} wave does not cover the conversions")
+    low = np.interp(edges[1:], *valid) < level
+    rises = crossings(*timeout, level)
+    fired = np.array([np.any((rises > start) & (rises <= stop)) for start, stop in zip(edges[:-1], edges[1:])])
+    return low | fired
+
+
+def timeout_delays(halfway, far, edges, level):
+    """Time-out delay after each sampling edge, read from the chain's far end, or nan where it cannot be read.
+
+    The chain turns round where halfway rises, and the time-out rises one gate after the far end falls. A search
+    that ends first clears halfway, but the pass down from the far end still runs and falls at the same moment, so
+    the delay reads in every conversion whose chain turned. Where the search ended before the far end was reached,
+    the chain never turned and the conversion gives nothing.
+    """
+    edges = np.asarray(edges, dtype=float)
+    turns = crossings(*halfway, level)
+    falls = crossings(*far, level, rising=False)
+    delays = np.full(edges.size - 1, np.nan)
+    for number, (start, stop) in enumerate(zip(edges[:-1], edges[1:])):
+        turn = turns[(turns > start) & (turns < stop)]
+        if turn.size == 0:
+            continue
+        fall = falls[(falls > turn[0]) & (falls < stop)]
+        if fall.size == 0:
+            raise ValueError(f"the time-out chain turned at {turn[0]:.4g} s and its far end never fell")
+        delays[number] = fall[0] - start
+    return delays

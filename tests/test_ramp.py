@@ -294,3 +294,94 @@ def test_transfer_fit_rejects_garbled_input():
         ramp.transfer_fit(codes, vid[::-1], FS)
     with pytest.raises(ValueError):
         ramp.transfer_fit(np.full(len(vid), 7), vid, FS)
+
+
+def logic_wave(time, highs, vdd=1.8):
+    """A logic wave with 20 ps edges, high over each (start, stop) pair."""
+    wave = np.zeros_like(time)
+    for start, stop in highs:
+        wave = np.maximum(wave, vdd * np.clip(np.minimum(time - start, stop - time) / 20e-12 + 0.5, 0, 1))
+    return wave
+
+
+def test_crossings_interpolate_between_samples():
+    time = np.array([0.0, 1e-9, 2e-9, 3e-9])
+    wave = np.array([0.0, 0.6, 1.8, 0.0])
+    assert ramp.crossings(time, wave, 0.9) * 1e9 == pytest.approx([1.25])
+    assert ramp.crossings(time, wave, 0.9, rising=False) * 1e9 == pytest.approx([2.5])
+
+
+EDGES = np.array([0.0, 20e-9, 40e-9, 60e-9])
+TIME = np.arange(0, 70e-9, 5e-12)
+
+
+def test_timed_out_from_dec_valid_low():
+    # conversion 1 ends on the time-out: dec_valid falls after its search and rises after the next
+    valid = logic_wave(TIME, [(-1e-9, 28e-9), (48e-9, 80e-9)])
+    timeout = np.zeros_like(TIME)
+    cut = ramp.timed_out((TIME, valid), (TIME, timeout), EDGES, 0.9)
+    assert cut.tolist() == [False, True, False]
+
+
+def test_timed_out_from_the_time_out_net():
+    valid = np.full_like(TIME, 1.8)
+    timeout = logic_wave(TIME, [(49.6e-9, 50e-9)])
+    cut = ramp.timed_out((TIME, valid), (TIME, timeout), EDGES, 0.9)
+    assert cut.tolist() == [False, False, True]
+
+
+def test_timed_out_counts_each_conversion_once():
+    valid = logic_wave(TIME, [(-1e-9, 8e-9)])
+    timeout = logic_wave(TIME, [(9.6e-9, 10e-9), (29.6e-9, 30e-9)])
+    cut = ramp.timed_out((TIME, valid), (TIME, timeout), EDGES, 0.9)
+    assert cut.tolist() == [True, True, True]
+    assert int(cut.sum()) == 3
+
+
+def test_timed_out_with_a_dead_dec_valid_counts_all():
+    # a pin stuck low reads as every conversion cut, never as none
+    cut = ramp.timed_out((TIME, np.zeros_like(TIME)), (TIME, np.zeros_like(TIME)), EDGES, 0.9)
+    assert cut.all()
+
+
+def test_timed_out_rejects_short_waves():
+    short = TIME[TIME < 50e-9]
+    with pytest.raises(ValueError, match="does not cover"):
+        ramp.timed_out((short, np.full_like(short, 1.8)), (TIME, np.zeros_like(TIME)), EDGES, 0.9)
+    with pytest.raises(ValueError):
+        ramp.timed_out((TIME, np.full_like(TIME, 1.8)), (TIME, np.zeros_like(TIME)), EDGES[:1], 0.9)
+
+
+def chain_waves(turns, delays):
+    """halfway and far of the time-out chain: far rises 1 ns before each turn, falls at edge + delay."""
+    halfway = logic_wave(TIME, [(edge + turn, edge + turn + 2e-9) for edge, turn in zip(EDGES, turns) if turn])
+    far = logic_wave(TIME, [(edge + (turn or 3e-9) - 1e-9, edge + delay) for edge, turn, delay in zip(EDGES, turns, delays)])
+    return (TIME, halfway), (TIME, far)
+
+
+def test_timeout_delays_from_the_far_end():
+    halfway, far = chain_waves([4.8e-9, 5e-9, 4.9e-9], [9.6e-9, 9.7e-9, 9.5e-9])
+    delays = ramp.timeout_delays(halfway, far, EDGES, 0.9)
+    assert delays * 1e9 == pytest.approx([9.6, 9.7, 9.5], abs=0.005)
+
+
+def test_timeout_delay_skips_chains_that_never_turned():
+    # conversion 1 ended before the far end was reached, so its earlier fall says nothing
+    halfway, far = chain_waves([4.8e-9, None, 4.9e-9], [9.6e-9, 6e-9, 9.5e-9])
+    delays = ramp.timeout_delays(halfway, far, EDGES, 0.9)
+    assert np.isnan(delays[1])
+    assert np.nanmin(delays) * 1e9 == pytest.approx(9.5, abs=0.005)
+
+
+@pytest.mark.parametrize("order", [[9.6e-9, 9.2e-9], [9.2e-9, 9.6e-9]])
+def test_shortest_timeout_picked_in_either_order(order):
+    halfway, far = chain_waves([4.8e-9, 4.8e-9, 4.8e-9], order + [9.9e-9])
+    delays = ramp.timeout_delays(halfway, far, EDGES, 0.9)
+    assert np.nanmin(delays) * 1e9 == pytest.approx(9.2, abs=0.005)
+
+
+def test_timeout_chain_stuck_high_fails():
+    halfway, far = chain_waves([4.8e-9, 4.8e-9, 4.8e-9], [9.6e-9, 9.6e-9, 9.6e-9])
+    stuck = (TIME, np.where(TIME > 20e-9, 1.8, far[1]))
+    with pytest.raises(ValueError, match="never fell"):
+        ramp.timeout_delays(halfway, stuck, EDGES, 0.9)
