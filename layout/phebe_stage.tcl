@@ -535,13 +535,14 @@ proc draw_row {name origin sign} {
 }
 
 # Channels: tracks given by hand, the first next to the row. A net of a pair runs beside its partner with a
-# vss track on the far side of each, so both meet the same neighbours; vss/N are those shield tracks.
+# vss track on the far side of each, so both meet the same neighbours; vss/N are those shield tracks. top is the
+# first track of its channels, because the drops of its many gates make most of its load.
 set channels {
     C1 {vss vdd vcm sig_trk sig_trkb cal_trk cal_trkb thr_trk thr_trkb hold vcm_on vss/1 vip vin vss/2 tp tn vss/3
         thr_bottom_p thr_bottom_n vss/4 bp bn vss/5}
-    C2 {vss vdd {} top {} step_b ts ts_b tm0 tm1 tm2 tm3 tm0_b tm1_b tm2_b tm3_b vth vtl rise fall vss/1 rail_p rail_n
+    C2 {top {} vss vdd step_b ts ts_b tm0 tm1 tm2 tm3 tm0_b tm1_b tm2_b tm3_b vth vtl rise fall vss/1 rail_p rail_n
         vss/2 plate_p0 plate_n0 vss/3 plate_p1 plate_n1 vss/4 plate_p2 plate_n2 vss/5 plate_p3 plate_n3 vss/6}
-    T1 {vcm vdd {} top {} straight crossed thr_fold vss cip cin vss/1 crp crn vss/2 sig_top_p sig_top_n vss/3
+    T1 {top {} vcm vdd {} straight crossed thr_fold vss cip cin vss/1 crp crn vss/2 sig_top_p sig_top_n vss/3
         thr_top_p thr_top_n vss/4}
     T2 {vdd vss outp outn vss/1 latch_p latch_n vss/2 integ_p integ_n vss/3 tail ck vss/4 cip cin vss/5 crp crn vss/6}
 }

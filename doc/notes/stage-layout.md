@@ -54,13 +54,14 @@ kicks into the signal and reference sides gives the reason and the figures.
 
 ## Wiring
 
-Each channel is a list of tracks 1.2 um apart, the first next to its row. The two nets of a pair lie on neighbouring
-tracks with a vss track on the far side of each, so each net meets its partner and vss and nothing else along its
-run. A pair's lines span the mirror image of each other about the slice's axis, and each drop of a pair runs on to
-its partner's track, so both nets cross the same tracks. In the same way the drops of straight, crossed and
-thr_fold all run on to the farthest of the three fold tracks. Shared lines (supplies, phase lines, vip/vin, tp/tn)
-span the whole block and are driven from its left end, where their ports are labelled. Slice lines span
-symmetrically about their slice's axis.
+Each channel is a list of tracks 1.2 um apart, the first next to its row. top is the first track of C2 and of T1,
+with an empty track after it, because most of its load is the drops of its many gates, which then cross no other
+line. The two nets of a pair lie on neighbouring tracks with a vss track on the far side of each, so each net meets
+its partner and vss and nothing else along its run. A pair's lines span the mirror image of each other about the
+slice's axis, and each drop of a pair runs on to its partner's track, so both nets cross the same tracks. In the
+same way the drops of straight, crossed and thr_fold all run on to the farthest of the three fold tracks. Shared
+lines (supplies, phase lines, vip/vin, tp/tn) span the whole block and are driven from its left end, where their
+ports are labelled. Slice lines span symmetrically about their slice's axis.
 
 Columns reach their lines as before: a top plate leaves upward as the m4 strip over its units, a bottom plate by
 via2 between two units, in m2 under the dummy row, then up to m4 on a m3 pad 1.34 um clear of the MIM.
@@ -75,29 +76,31 @@ out the trim-margin row's eight mismatch samples.
 |---|---|---|---|
 | DRC, KLayout deck and Magic full rules | 0 and 0 | 0 | `signoff run signoff/phebe_stage.toml --only drc,lvs,pex` |
 | LVS | match | match | same run |
-| Area | 38,391 um2, 193.7 um by 198.3 um | | same run, phebe_stage.area_um2 |
-| Wiring, all nets | 3,396 fF | | same run, phebe_stage.wiring_fF |
+| Area | 38,159 um2, 193.7 um by 197.1 um | | same run, phebe_stage.area_um2 |
+| Wiring, all nets | 3,390 fF | | `python3 -m phebe.wiring`, below |
 | Bottom plate, worst (hibp) | 65.9 fF | 20 fF | `python3 -m phebe.wiring build/extracted/phebe_stage.spice` after `signoff extract signoff/phebe_stage.toml phebe_stage` |
 | Fringe between a capacitor's own plates | 11.6 fF | not budgeted | same |
-| Top plate, worst (xhi_xsampler_sig_top_p) | 50.2 fF | 25 fF | same |
+| Top plate, worst (xhi_xsampler_sig_top_p) | 50.1 fF | 25 fF | same |
 | Comparator input, worst (xlo_crp) | 34.8 fF | 25 fF | same |
-| top | 126.7 fF | 60 fF | same |
+| top | 111.3 fF | 60 fF | same |
 | latch_p against latch_n | 0.043 fF | 0.2 fF | same |
 | integ_p against integ_n | 0.034 fF | 0.2 fF | same |
-| Signal against threshold top plate | 1.20 fF | 1 fF | same |
+| Signal against threshold top plate | 1.22 fF | 1 fF | same |
 | A pair's net against its mirror, worst neighbour (tp/tn to vss) | 0.66 fF | 0.2 fF | same |
-| Decision time at 5 mV, tt / ss_cold / ff_hot | 0.865 / 1.375 / 0.665 ns; schematic 0.40 / 0.535 / 0.325 ns | 1.6 ns at ss_cold | `signoff sim signoff/phebe_stage.toml decision --corner CORNER` |
-| Trip offset, fold straight, tt / ss_cold / ff_hot | +0.21 / +0.26 / +0.67 mV; schematic +0.44 / -0.56 / +1.03 mV | within 1 mV of the schematic | same runs |
-| Offset at the stage-3 threshold, fold crossed, tt / ss_cold / ff_hot | 1.58 / 1.70 / 0.44 mV | 2.5 mV | `signoff sim signoff/phebe_stage.toml cal --corner CORNER --samples 0` |
-| Offset at zero threshold, same runs | 0.14 / 2.23 / 0.29 mV | 2.5 mV | same runs |
-| Widest bracket of the trip searches, same runs | 0.025 / 0.166 / 0.025 mV | 0.1 mV | same runs |
+| Decision time at 5 mV, tt / ss_cold / ff_hot | 0.86 / 1.37 / 0.66 ns; schematic 0.40 / 0.535 / 0.325 ns | 1.6 ns at ss_cold | `signoff sim signoff/phebe_stage.toml decision --corner CORNER` |
+| Trip offset, fold straight, tt / ss_cold / ff_hot | +0.09 / +0.15 / +0.56 mV; schematic +0.44 / -0.56 / +1.03 mV | within 1 mV of the schematic | same runs |
+| Offset at the stage-3 threshold, fold crossed, tt / ss_cold / ff_hot | 1.89 / 1.27 / 0.75 mV | 2.5 mV | `signoff sim signoff/phebe_stage.toml cal --corner CORNER --samples 0` |
+| Offset at zero threshold, same runs | 0.19 / 2.38 / 0.31 mV | 2.5 mV | same runs |
+| Widest bracket of the trip searches, same runs | 0.025 / 0.083 / 0.025 mV | 0.1 mV | same runs |
 | Smallest charge-sharing gain, tt / ss_cold / ff_hot | 0.449 / 0.496 / 0.398; schematic 0.560 / 0.600 / 0.513 | 0.5 | `signoff sim signoff/phebe_stage.toml gain --corner CORNER --samples 0` |
-| Signal against threshold path gain, same runs | 0.11 / 0.06 / 0.08 % | 0.3 % | same runs |
+| Signal against threshold path gain, same runs | 0.10 / 0.05 / 0.08 % | 0.3 % | same runs |
 | Planted fault stage_bottom_plate_via | lvs fails (each signal and threshold pair 56 units against 60) | fails | patch applied to a copy, `make layout`, `signoff run signoff/phebe_stage.toml --only lvs` there |
 
-On the first hand-placed cut the same commands gave the same DRC, LVS and area, wiring within 0.5 fF on every
-budgeted net except the signal against threshold top plate (0.06 fF), 1.330 ns at ss_cold, and trip offsets of
--11.6 / -14.8 / -9.9 mV. The schematic gains are those of the note on the gain rows.
+The previous cut, with top on the fourth track of C2 and T1, gave 126.7 fF on top and 1.20 fF between the signal
+and threshold top plates, 1.375 ns at ss_cold, trip offsets of +0.21 / +0.26 / +0.67 mV, offsets of 1.58 / 1.70 /
+0.44 mV at the threshold and 0.14 / 2.23 / 0.29 mV at zero, and a 0.166 mV bracket at ss_cold. Its other figures
+are those above. The first hand-placed cut gave trip offsets of -11.6 / -14.8 / -9.9 mV. The schematic gains are
+those of the note on the gain rows.
 
 ## What the budgets cost
 
@@ -112,25 +115,26 @@ vss tracks that make the pairs match add to it.
 
 ## Open
 
-- The trip offsets with the fold straight are within 0.35 mV of the schematic's at tt and ff_hot and 0.82 mV at
+- The trip offsets with the fold straight are within 0.47 mV of the schematic's at tt and ff_hot and 0.71 mV at
   ss_cold. What is left at ss_cold is mostly the signal bottom plates settling later than the threshold plates,
   since they carry the input and calibration switches that the threshold plates do not. On a copy of an earlier
   extraction of this cut (not committed), loading each threshold bottom plate to its signal plate's total, 21 fF
   more, moved the trip offset at ss_cold by -0.29 mV.
-- At ss_cold the cal bench found a point 0.166 mV from a trip at which the comparator stayed undecided for 12 ns,
-  so the bracket row (0.1 mV) is missed there. tt and ff_hot leave full searches (0.025 mV).
+- The offset at zero threshold at ss_cold reads 2.38 mV against the 2.5 mV row, and the offsets at the two
+  thresholds differ by 1.0 to 2.1 mV where the note on threshold agreement aims at 0.3 mV.
 - The charge-sharing gain misses 0.5 at every corner (0.449 at tt, 0.398 at ff_hot). The schematic itself reads
   0.513 at ff_hot. From Ctop/Cs = 1/g - 1, that leaves room for wiring of about 5 % of Cs on each top node, where
   this drawing adds about 56 % (0.949 on the schematic, 1.513 extracted). The 25 fF plate and 25 fF input budgets
   together are far more than 5 % of Cs, so the row at ff_hot needs a larger Cs or smaller top-node devices as well
   as a lighter drawing.
-- The plate, comparator input and top budgets are missed by about the same amounts as on the first hand-placed cut,
-  because this cut keeps its floorplan. Switches are not split under each column, each net's four columns still
-  drop onto one line in the channel, and top still runs the width of two channels and a riser, because the trim
-  step drivers sit in the bottom row with the rail switches they drive.
-- The signal top plates carry 1.20 fF more than the threshold top plates. Most of it is crossed, whose fold
+- The plate and comparator input budgets are missed by about the same amounts as on the first hand-placed cut, and
+  top by 51 fF, because this cut keeps its floorplan. Switches are not split under each column, each net's four
+  columns still drop onto one line in the channel, and top still runs the width of two channels and a riser, because
+  the trim step drivers sit in the bottom row with the rail switches they drive. Moving them above the array shifted
+  the trip offset at ss_cold out of its row (the note on the trim step drivers).
+- The signal top plates carry 1.22 fF more than the threshold top plates. Most of it is crossed, whose fold
   switches stand where the threshold path has dummies with their gates on vss. The gain rows between the paths are
-  met (0.06 to 0.11 %).
+  met (0.05 to 0.10 %).
 - tp/tn to vss is 0.66 fF apart against the 0.2 fF budget. Moving the supply risers 2.5 um further out changed it
   by 0.02 fF, so it is not the risers.
-- The script is about 730 lines against the 400 aimed for.
+- The script is 730 lines against the 400 aimed for.
