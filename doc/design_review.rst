@@ -3,7 +3,8 @@ Design review findings
 
 The plan of Phebe was reviewed before any circuit was drawn, by reading and hand calculation. A second reading of
 the plan and the specification added cases S1 and S2. Cases C1 to C12 come from measurements of the first
-converter and a reading of the revised plan. This table keeps each finding, how serious it is, what was
+converter and a reading of the revised plan. Cases D1 to D8 come from a reading and measurement of the first drawn
+stage. This table keeps each finding, how serious it is, what was
 changed, and the run or test that covers it. Runs are make targets whose results are written under ``review/``;
 "not yet built" means the part that the run needs does not exist yet.
 
@@ -267,3 +268,96 @@ changed, and the run or test that covers it. Runs are make targets whose results
      - minor
      - Ladder budget 260 uW, trim rails counted, 870 uW in all; cal and model runs budgeted.
      - Budgets in the plan; the power row and the CPU record (R7) check them once the fixes are in.
+   * - D1
+     - With its fold crossed the first drawn stage read 52.6 mV of offset at the stage-3 threshold on the cal bench
+       at tt with no mismatch (65.4 mV at ff_hot), where the schematic stage reads 2.4 mV. A converter with stages 2
+       to 5 extracted read most negative inputs 1 to 3 LSB low.
+     - serious
+     - The fold gate lines, which switch after the top plates float, coupled unequally into the two nets of each
+       pair, and the lines that switch after sampling kicked the signal side of each comparator harder than its
+       reference side, so the two input pairs sat at different common modes. The hand-placed stage gives every
+       pair net the coupling of its mirror and draws the signal and reference groups of each row alike.
+     - Cause found on copies of the first drawing's extraction through the cal bench at tt
+       (``doc/notes/stage-fold-offset.md``) and of the first hand-placed cut through the decision bench at ss_cold
+       (``doc/notes/stage-side-kicks.md``). Rows stage_offset and stage_offset_zero_threshold of
+       ``signoff/phebe_stage.toml`` hold the cal bench's offsets with no mismatch at 2.5 mV at tt, ss_cold and
+       ff_hot: 1.89 / 1.27 / 0.75 mV at the threshold and 0.19 / 2.38 / 0.31 mV at
+       zero threshold at tt / ss_cold / ff_hot (extracted, third hand-placed cut, ``signoff run
+       signoff/phebe_stage.toml``). The decision bench's trip offset is within 0.71 mV of the schematic's at the
+       three corners (``doc/notes/stage-layout.md``). Row stage_trim_margin holds each comparator's untrimmed
+       offset inside its own trim range over 8 mismatch samples at three corners: smallest margin 5.26 / 11.51 /
+       0.94 mV.
+   * - D2
+     - The first drawn stage was channel-routed, with 2.9 pF of wiring: 79 to 86 fF on each bottom plate, about
+       60 fF on each top plate and 112 fF on top. Its charge-sharing gain was 0.48 and its decision at ss_cold
+       took 1.295 ns against 0.55 ns on the schematic.
+     - serious
+     - The stage is placed by hand in rows beside the array, with tracks given by hand and no packing or routing
+       algorithm. The Layout section's wiring budgets are rows of ``signoff/phebe_stage.toml``, measured by
+       ``python3 -m phebe.wiring`` on the extracted netlist (tests in ``tests/test_wiring.py``).
+     - ``signoff run signoff/phebe_stage.toml`` on the third hand-placed cut (extracted): DRC 0 in both decks, LVS
+       match, 38,159 um2, decision at ss_cold 1.37 ns against 1.6. Wiring 65.9 fF on a bottom plate, 50.1 fF on a
+       top plate, 34.8 fF on a comparator input and 111.3 fF on top, against 20, 25, 25 and 60 fF; latch and
+       integrating nodes equal within 0.04 fF; signal and threshold top plates 1.22 fF apart against 1 fF; worst
+       mirror coupling 0.66 fF against 0.2 fF. Smallest charge-sharing gain 0.449 / 0.496 / 0.398 at tt /
+       ss_cold / ff_hot against 0.5. The schematic stage itself gives 0.513 at ff_hot, so the gain row also needs
+       more Cs or smaller top-node devices (``doc/notes/stage-gain-floor.md``). Pending rows under
+       phebe_stage:spec and project:layout:phebe_stage.
+   * - D3
+     - The sequencer fired stages 3 to 5 as little as 0.54 / 0.73 / 0.45 ns after a residue select switched, so a
+       stage whose previous stage decided fast fired on a residue still short of its line.
+     - serious
+     - Waits that cover the plate's settling from the stage's largest step to 1 mV (0.8 Vpp range) at every corner,
+       set from the extracted converter.
+     - ``make review-residue-wait`` (``review/residue_wait.sp``, ``review/residue_wait.txt``): the converter at
+       0.8 Vpp with x = ±0.97 and ±1.2 reads each firing slice's plates against its line pair at its clock. The
+       largest errors of stages 3 / 4 / 5 are 0.56 / 1.44 / 2.89 mV at tt, 5.43 / 1.45 / 0.86 mV at ss_cold and
+       1.55 / 3.30 / 6.75 mV at ff_hot against 1 mV (schematic stage). The plates settle with about 0.13 ns at
+       every corner while the waits scale like logic, and at ss_cold stage 3 fires while its fold is still
+       settling (``doc/notes/residue-wait-at-the-clock.md``). The waits are not changed yet, since they must be
+       set on the extracted converter (pending row project:review:D3).
+   * - D4
+     - The time-out chain gives 1.23 / 1.18 / 1.16 times the converter's longest search on the ramps at tt /
+       ss_cold / ff_hot, and with the first drawn stage the ss_cold ramp ran past it and lost 4 codes.
+     - serious
+     - The time-out is set from the converter's own slowest search on the ramps, with the stages drawn.
+     - The ramp bench prints timed_out_conversions, timeout_ns and timeout_ratio (``phebe/ramp.py``, tests in
+       ``tests/test_ramp.py``), and row ramp_timeouts holds timed-out conversions at 0 at tt, ss_cold and ff_hot
+       in both ranges. One ramp at tt, 0.8 Vpp: 0 timed out, time-out 10.18 ns over a longest search of 7.78 ns,
+       ratio 1.31 (schematic stage, ``doc/notes/timeout-in-the-converter.md``). The chain is to be set again once
+       the converter runs the extracted stage (pending row project:review:D4).
+   * - D5
+     - A residue use draws its charge through the plate's capacitance, so 80 fF more on each plate raises the
+       charge a use draws by 1.6 to 2 times, and top's 112 fF of wiring costs about 73 uW.
+     - serious
+     - D2's wiring budgets, then the line-use table of the ladder-loading note retaken on the drawn plates.
+     - Not yet run: the converter does not simulate the drawn stage yet (pending row project:review:D5).
+   * - D6
+     - A 150 ps tracking time constant at ss_cold tied the input PMOS gate charge to 165 uW of sampling drive,
+       more than a near-Nyquist input needs.
+     - serious
+     - Tracking budget of at most 400 ps, with a spread over the input range of at most 200 ps at ss_cold and
+       the slices matched; the model carries τ(x).
+     - The budget is in the plan. No input switch is resized to it yet: that belongs to the power work with the
+       model, and the tracking bench still reads 147 ps at ss_cold (schematic).
+   * - D7
+     - The drawn stage was judged by its decision time alone; the decision bench printed a trip offset of 0 mV
+       where the stage stayed undecided; the power split was taken at the default time step.
+     - minor
+     - Project rows on the drawn stage (gain, offsets, trim margin, wiring, droop), undecided points reported as
+       undecided, the power split rerun with the converter's time step.
+     - ``signoff/phebe_stage.toml`` holds the rows. The decision bench reruns an undecided point for 12 ns after
+       the clock and, if it stays undecided, prints undecided_points and no trip figure; the cal bench prints
+       search_undecided and search_bracket_mv (``doc/notes/undecided-trip-points.md``). ``make review-power`` with
+       trtol 3 and bypass: 1110.7 uW at tt, 1.6 Vpp, of which 493 uW sampling drive and 252 uW ladder
+       (schematic, ``review/power.txt``). The x2 vcm drivers of stages 3 to 5 are unchanged until the converter
+       runs the drawn stage.
+   * - D8
+     - A sample of 1.25 times full scale droops 32 mV over 15 ns at ff, 125 C on the schematic sampler.
+     - minor
+     - The droop of a full-scale sample at ff_hot, held against the error budget's 0.5 mV.
+     - ``benches/droop.sp`` on the drawn stage, rows stage_droop (0.5 mV, 0.8 Vpp) and stage_droop_wide (1.0 mV,
+       1.6 Vpp) at ff_hot: 0.31 mV and 1.99 mV (extracted, third hand-placed cut, ``signoff run
+       signoff/phebe_stage.toml``), 0.98 mV and 9.76 mV on the schematic stage. The
+       low top plate forward-biases the n+ diffusions of the switches at vcm into their p-well
+       (``doc/notes/stage-droop.md``). Pending row phebe_stage:spec:stage_droop_wide.

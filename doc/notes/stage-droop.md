@@ -39,7 +39,10 @@ The error budget states its lines in the 0.8 Vpp range, so two rows hold the dro
 same share of an LSB, in the 1.6 Vpp range, where the top plates swing twice as far. The drawn stage misses the
 second by 1.3 mV, and the schematic stage reads 9.8 mV there.
 
-The drawn stage was being reworked while these runs were made. The extracted figures are from the layout script of
+On the third hand-placed cut, `signoff run signoff/phebe_stage.toml` reads 1.99 mV in the 1.6 Vpp range and
+0.31 mV in the 0.8 Vpp range at ff_hot (extracted).
+
+The drawn stage was being reworked while the runs of the table were made. The extracted figures are from the layout script of
 commit 5217a82 with its uncommitted changes to the top-plate row and the fold-line drops. An earlier state of those
 changes read 2.34 / 6.35 mV at ff_hot and 0.018 / 1.68 mV at tt.
 
