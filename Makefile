@@ -61,7 +61,7 @@ signoff: netlists layout
 check: netlists test signoff
 
 # design review runs, each records its result under review/
-review: review-r1 review-r2r3 review-r4 review-r7 review-r9 review-offset review-power review-timeout
+review: review-r1 review-r2r3 review-r4 review-r7 review-r9 review-offset review-power review-timeout review-residue-wait
 
 # Each run writes what it printed, its exit status and its CPU time (ngspice runs as a child of signoff).
 RECORD = record() { out=$$1; shift; { echo "\# make $$(basename $$out .txt): $$*"; \
