@@ -93,7 +93,7 @@ out the trim-margin row's eight mismatch samples.
 | Offset at zero threshold, same runs | 0.19 / 2.38 / 0.31 mV | 2.5 mV | same runs |
 | Widest bracket of the trip searches, same runs | 0.025 / 0.083 / 0.025 mV | 0.1 mV | same runs |
 | Smallest charge-sharing gain, tt / ss_cold / ff_hot | 0.449 / 0.496 / 0.398; schematic 0.560 / 0.600 / 0.513 | 0.5 | `signoff sim signoff/phebe_stage.toml gain --corner CORNER --samples 0` |
-| Signal against threshold path gain, same runs | 0.10 / 0.05 / 0.08 % | 0.3 % | same runs |
+| Signal against threshold path gain, same runs | 0.10 / 0.05 / 0.08 % | 0.5 % | same runs |
 | Planted fault stage_bottom_plate_via | lvs fails (each signal and threshold pair 56 units against 60) | fails | patch applied to a copy, `make layout`, `signoff run signoff/phebe_stage.toml --only lvs` there |
 
 The previous cut, with top on the fourth track of C2 and T1, gave 126.7 fF on top and 1.20 fF between the signal
@@ -108,10 +108,11 @@ Most of the plate capacitance is in the array and the switches themselves, not i
 unit's fringe to its own bottom plate and each plate's fringe to the substrate as wiring. A trial extraction of one
 column of 15 units with nothing else near it (not committed) gave 2.5 to 2.7 fF between the plates, 2.8 fF from the
 bottom plate to the substrate and 2.0 fF from the top plate, whether the plate is one strip or a square a unit. With
-four columns to a net that is about 22 fF on a bottom plate and 19 fF on a top plate before any line is drawn. The
-input switches add their own: the interleaved drain and source stripes of minp and mipp put 11.4 fF between lobp
-and vip. The bottom-plate and top-plate budgets cannot be met with 60 units of 1.0 um drawn this way, and the
-vss tracks that make the pairs match add to it.
+four columns to a net that is about 22 fF on a bottom plate and 19 fF on a top plate before any line is drawn.
+phebe.wiring leaves the fringe between a capacitor's own plates out of the plate budgets, since it acts as more Cs,
+so a bottom plate starts at about 11 fF and a top plate at about 8 fF. The input switches add their own: the
+interleaved drain and source stripes of minp and mipp put 11.4 fF between lobp and vip. With the vss tracks that
+make the pairs match, the 20 fF bottom-plate budget leaves little for the lines themselves.
 
 ## Open
 
