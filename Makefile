@@ -9,7 +9,7 @@ CORNER ?= tt
 
 .PHONY: all setup netlists sim check test signoff review review-r1 review-r2r3 review-r4 review-r7 review-r9 review-offset review-power review-timeout
 .PHONY: review-crossed layout layout-plot
-.PHONY: review-residue-wait
+.PHONY: review-residue-wait review-stage-margin
 all: netlists layout
 
 netlists: $(NETLISTS)
@@ -61,7 +61,8 @@ signoff: netlists layout
 check: netlists test signoff
 
 # design review runs, each records its result under review/
-review: review-r1 review-r2r3 review-r4 review-r7 review-r9 review-offset review-power review-timeout review-residue-wait
+review: review-r1 review-r2r3 review-r4 review-r7 review-r9 review-offset review-power review-timeout review-residue-wait \
+  review-stage-margin
 
 # Each run writes what it printed, its exit status and its CPU time (ngspice runs as a child of signoff).
 RECORD = record() { out=$$1; shift; { echo "\# make $$(basename $$out .txt): $$*"; \
@@ -144,3 +145,15 @@ review-residue-wait: netlists
 	@cat review/residue_wait_tt.txt review/residue_wait_ss_cold.txt review/residue_wait_ff_hot.txt > review/residue_wait.txt
 	@rm review/residue_wait_tt.txt review/residue_wait_ss_cold.txt review/residue_wait_ff_hot.txt
 	@cat review/residue_wait.txt
+
+# Untrimmed offset of the drawn stage against each comparator's own trim range, 8 fixed-seed mismatch samples at
+# three corners, four simulations at a time. It is a recorded sweep rather than a row of signoff run, because its 24
+# extracted cal runs take about two CPU hours, which the CI time of this machine cannot hold beside the ramps.
+review-stage-margin: netlists layout
+	@for corner in tt ss_cold ff_hot; do \
+	  $(RECORD) review/stage_margin_$$corner.txt signoff sim signoff/phebe_stage.toml cal --corner $$corner --samples 8 -j 4 \
+	    --out build/review-stage-margin-$$corner; \
+	done
+	@cat review/stage_margin_tt.txt review/stage_margin_ss_cold.txt review/stage_margin_ff_hot.txt > review/stage_margin.txt
+	@rm review/stage_margin_tt.txt review/stage_margin_ss_cold.txt review/stage_margin_ff_hot.txt
+	@cat review/stage_margin.txt

@@ -284,9 +284,10 @@ changed, and the run or test that covers it. Runs are make targets whose results
        ff_hot: 1.89 / 1.27 / 0.75 mV at the threshold and 0.19 / 2.38 / 0.31 mV at
        zero threshold at tt / ss_cold / ff_hot (extracted, third hand-placed cut, ``signoff run
        signoff/phebe_stage.toml``). The decision bench's trip offset is within 0.71 mV of the schematic's at the
-       three corners (``doc/notes/stage-layout.md``). Row stage_trim_margin holds each comparator's untrimmed
-       offset inside its own trim range over 8 mismatch samples at three corners: smallest margin 5.26 / 11.51 /
-       0.94 mV.
+       three corners (``doc/notes/stage-layout.md``). Each comparator's untrimmed offset stays inside its own trim
+       range over 8 mismatch samples at three corners: smallest margin 5.26 / 11.51 / 0.94 mV, from one
+       ``signoff run`` of the stage with that sweep as a row. The sweep is now ``make review-stage-margin``, kept out
+       of CI for time, and not yet run as such (pending row project:review:stage_trim_margin).
    * - D2
      - The first drawn stage was channel-routed, with 2.9 pF of wiring: 79 to 86 fF on each bottom plate, about
        60 fF on each top plate and 112 fF on top. Its charge-sharing gain was 0.48 and its decision at ss_cold
@@ -344,8 +345,8 @@ changed, and the run or test that covers it. Runs are make targets whose results
      - The drawn stage was judged by its decision time alone; the decision bench printed a trip offset of 0 mV
        where the stage stayed undecided; the power split was taken at the default time step.
      - minor
-     - Project rows on the drawn stage (gain, offsets, trim margin, wiring, droop), undecided points reported as
-       undecided, the power split rerun with the converter's time step.
+     - Project rows on the drawn stage (gain, offsets, wiring, droop) and a recorded trim-margin sweep, undecided
+       points reported as undecided, the power split rerun with the converter's time step.
      - ``signoff/phebe_stage.toml`` holds the rows. The decision bench reruns an undecided point for 12 ns after
        the clock and, if it stays undecided, prints undecided_points and no trip figure; the cal bench prints
        search_undecided and search_bracket_mv (``doc/notes/undecided-trip-points.md``). ``make review-power`` with

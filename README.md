@@ -92,7 +92,7 @@ error, which made the codes dither at tt and ss_cold (`doc/notes/latch-time-step
 | Drawn stage: signal against threshold path gain, tt / ss_cold / ff_hot (extracted) | 0.10 / 0.05 / 0.08 % | 0.5 % | `signoff run signoff/phebe_stage.toml` |
 | Drawn stage: untrimmed offset, fold crossed, no mismatch, at the stage-3 threshold, tt / ss_cold / ff_hot (extracted) | 1.89 / 1.27 / 0.75 mV | 2.5 mV | same run |
 | Same, at zero threshold (extracted) | 0.19 / 2.38 / 0.31 mV | 2.5 mV | same run |
-| Drawn stage: smallest trim range left over the untrimmed offset, 8 samples, tt / ss_cold / ff_hot (extracted) | 5.26 / 11.51 / 0.94 mV | at least 0 | same run |
+| Drawn stage: smallest trim range left over the untrimmed offset, 8 samples, tt / ss_cold / ff_hot (extracted) | 5.26 / 11.51 / 0.94 mV | at least 0 | one `signoff run signoff/phebe_stage.toml` with the sweep as a row; now `make review-stage-margin`, not yet run |
 | Drawn stage: wiring on a bottom plate / top plate / comparator input / top (extracted) | 65.9 / 50.1 / 34.8 / 111.3 fF (missed) | 20 / 25 / 25 / 60 fF | same run, `python3 -m phebe.wiring` |
 | Drawn stage: latch / integrating sides, signal against threshold top plate, worst pair against its mirror (extracted) | 0.04 / 0.03 fF, 1.22 fF (missed), 0.66 fF (missed) | 0.2, 1, 0.2 fF | same run |
 | Drawn stage: droop of a full-scale sample over 15 ns, ff_hot, 0.8 / 1.6 Vpp (extracted) | 0.31 / 1.99 mV (1.6 Vpp missed) | 0.5 / 1.0 mV | same run |
@@ -138,7 +138,7 @@ sign-off; SIGNOFF OPEN means that everything that failed stands in `signoff/pend
 | `make layout-plot` | Writes the layout picture `doc/plots/phebe_stage_layout.png` with KLayout's Python module |
 | `make sim` | Runs the converter on the 1.6 Vpp ramp at typical, prints the codes and writes `build/ramp_tt.png` |
 | `make check` | The test command: pytest, then `signoff run` on every configuration in `signoff/` |
-| `make review` | The design review runs, which write their results under `review/` |
+| `make review` | The design review runs, which write their results under `review/`, among them the drawn stage's trim-margin sweep |
 
 `.ci/run` runs `make setup`, then `make check`, and prints `signoff/pending`.
 

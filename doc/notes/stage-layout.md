@@ -70,7 +70,7 @@ via2 between two units, in m2 under the dummy row, then up to m4 on a m3 pad 1.3
 
 Every figure is on the extracted layout (capacitance only) unless the schematic is named. The schematic figures
 come from the same commands with `--schematic`. The cal and gain runs were made with `--samples 0`, which leaves
-out the trim-margin row's eight mismatch samples.
+out the eight mismatch samples of the trim-margin sweep (`make review-stage-margin`).
 
 | Figure | Result | Budget or limit | Command |
 |---|---|---|---|
