@@ -324,8 +324,9 @@ changed, and the run or test that covers it. Runs are make targets whose results
      - The time-out is set from the converter's own slowest search on the ramps, with the stages drawn.
      - The ramp bench prints timed_out_conversions, timeout_ns and timeout_ratio (``phebe/ramp.py``, tests in
        ``tests/test_ramp.py``), and row ramp_timeouts holds timed-out conversions at 0 at tt, ss_cold and ff_hot
-       in both ranges. One ramp at tt, 0.8 Vpp: 0 timed out, time-out 10.18 ns over a longest search of 7.78 ns,
-       ratio 1.31 (schematic stage, ``doc/notes/timeout-in-the-converter.md``). The chain is to be set again once
+       in both ranges. Signoff run (schematic stage): no conversion timed out on any ramp, and the time-out is
+       1.31 / 1.31, 1.22 / 1.24 and 1.27 / 1.27 times the longest search at tt, ss_cold and ff_hot in the 0.8 / 1.6
+       Vpp range (``doc/notes/timeout-in-the-converter.md``). The chain is to be set again once
        the converter runs the extracted stage (pending row project:review:D4).
    * - D5
      - A residue use draws its charge through the plate's capacitance, so 80 fF more on each plate raises the

@@ -78,7 +78,8 @@ error, which made the codes dither at tt and ss_cold (`doc/notes/latch-time-step
 | Power, ss_cold / ff_hot, 1.6 Vpp | 0.955 / 1.378 mW | | same run |
 | Power by block, tt, 1.6 Vpp: ladder (vref) / sampling drive / comparators / logic / clocks / selects / time-out | 252 / 493 / 107 / 97 / 94 / 33 / 33 uW, 1111 uW in all | | `make review-power` (trtol 3, device bypass) |
 | Longest search, sampling edge to done, tt / ss_cold / ff_hot | 7.8 / 11.2 / 6.8 ns | | signoff run, ramp |
-| Conversions ended on the time-out, and the time-out over the longest search, tt, 0.8 Vpp | 0, 10.18 ns over 7.78 ns = 1.31 | 0; 1.25 to 1.3 | `signoff sim signoff/phebe.toml ramp --at fs_vpp=0.8` |
+| Conversions ended on the time-out, every ramp | 0 | 0 | signoff run, ramp |
+| Time-out over the longest search, tt / ss_cold / ff_hot, 0.8 / 1.6 Vpp | 1.31 / 1.31, 1.22 / 1.24 (missed), 1.27 / 1.27 | 1.25 to 1.3 | same run |
 | Plate error against its line at the comparator clock, stages 3 / 4 / 5, 0.8 Vpp, tt | 0.56 / 1.44 / 2.89 mV (missed) | 1 mV | `make review-residue-wait` |
 | Same, ss_cold / ff_hot | 5.43 / 1.45 / 0.86 mV, 1.55 / 3.30 / 6.75 mV | 1 mV | same run |
 | 80 MS/s, tt, 0.8 Vpp: missing codes / fall-backs (stretch) | 0 / 0 | 0 | same run |
