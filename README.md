@@ -58,7 +58,7 @@ levels above, sky130_fd_sc_hd cells for the logic), simulated in ngspice with th
 marked extracted, which come from the drawn phebe_stage (the third hand-placed cut of `layout/phebe_stage.tcl`);
 the converter still simulates the schematic stage, and there is no behavioural model yet. The run that made each figure is named beside it; `signoff sim`
 runs one bench of `signoff/phebe.toml` at one corner, and "signoff run" is `signoff run signoff/phebe.toml` as
-`.ci/run` runs it on a clean clone (57 minutes on eight cores). The converter decks set trtol=3: at ngspice's
+`.ci/run` runs it on a clean clone (97 minutes for this configuration on the eight cores of the last run). The converter decks set trtol=3: at ngspice's
 default the comparator latches regenerated in two or three time steps and the decisions followed the truncation
 error, which made the codes dither at tt and ss_cold (`doc/notes/latch-time-steps.md`).
 
