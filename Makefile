@@ -55,8 +55,25 @@ sim: netlists
 test:
 	$(PYTHON) -m pytest -q tests
 
+# The stage's configuration runs beside the converter's and prints its log once the converter's ends, since the
+# converter's long ramps leave cores idle near its end. Ten converter jobs hold at most ten whole-converter ngspice
+# processes of about 1.8 GB each.
+CONVERTER_CONFIG := signoff/phebe.toml
+SIDE_CONFIGS := $(filter-out $(CONVERTER_CONFIG),$(CONFIGS))
+SIGNOFF_JOBS ?= 10
+SIGNOFF_SIDE_JOBS ?= 2
 signoff: netlists layout
-	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+	@mkdir -p build/logs
+	@for config in $(SIDE_CONFIGS); do name=$$(basename $$config .toml); \
+	  { signoff run -j $(SIGNOFF_SIDE_JOBS) $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status; } & \
+	done; \
+	echo "== signoff run -j $(SIGNOFF_JOBS) $(CONVERTER_CONFIG)"; \
+	signoff run -j $(SIGNOFF_JOBS) $(CONVERTER_CONFIG); status=$$?; \
+	wait; \
+	for config in $(SIDE_CONFIGS); do name=$$(basename $$config .toml); \
+	  echo "== signoff run -j $(SIGNOFF_SIDE_JOBS) $$config"; cat build/logs/$$name.log; \
+	  test "$$(cat build/logs/$$name.status 2>/dev/null)" = 0 || status=1; done; \
+	exit $$status
 
 check: netlists test signoff
 

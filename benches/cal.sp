@@ -29,6 +29,7 @@ xvtl vtl line level=0.1
 xvth vth line level=0.15
 
 * threshold line pair built like the ladder's threshold copies, at the stage-3 threshold or at zero
+.csparam threshold_nominal = {fs_vpp/8}
 vtp tpsrc 0 {0.9 + fs_vpp/16}
 vtn tnsrc 0 {0.9 - fs_vpp/16}
 xrtp tpsrc tp 0 sky130_fd_pr__res_high_po w=5.73 l=1 mult=4
@@ -167,19 +168,21 @@ while pass < 4
   alter vhim2 dc = $&v2
   alter vhim1 dc = $&v1
   alter vhim0 dc = $&v0
-* the untrimmed search spans the offsets of a mismatch run; the trimmed ones sit just above it
+* The untrimmed search spans 50 mV of offset either side of the nominal threshold in 12 rounds; the trimmed
+* ones sit just above it, 7 rounds for trim 1 and 8 for trim 15, each ending on a bracket of 25 to 50 uV.
   if m = 0
-    let lo_low = -0.04
-    let lo_high = 0.3
-    let hi_low = -0.04
-    let hi_high = 0.3
-    let rounds = 14
+    let centre = pass eq 3 ? 0 : threshold_nominal
+    let lo_low = centre - 0.05
+    let lo_high = centre + 0.05
+    let hi_low = lo_low
+    let hi_high = lo_high
+    let rounds = 12
   else
     let lo_low = trip_lo[0] + threshold_lo + (m - 1)*1.5e-3
     let lo_high = trip_lo[0] + threshold_lo + m*2.2e-3 + 1e-3
     let hi_low = trip_hi[0] + threshold_hi + (m - 1)*1.5e-3
     let hi_high = trip_hi[0] + threshold_hi + m*2.2e-3 + 1e-3
-    let rounds = 9
+    let rounds = m eq 1 ? 7 : 8
   end
   let lo_start = lo_low
   let lo_end = lo_high
