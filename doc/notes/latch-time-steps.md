@@ -48,3 +48,27 @@ with bypass (scratch configuration, schematic) gave the same 128 codes as the cl
 Bypass is no good where a bench resolves fractions of a millivolt. The cal bench with bypass moved the untrimmed
 offset at tt from 2.37 to 1.73 mV and the first trim step from 2.03 to 2.35 mV, for no less CPU, so the cal bench
 and the memory bench, which bisects a trip point to a tenth of a millivolt, keep the full evaluation.
+
+## Looser time steps, tried for CPU and not adopted
+
+Since the ramps hold most of the CPU of a sign-off run, we tried to win back some of trtol 3's cost. A 35-conversion
+cut of the ramp deck (a full-scale ramp of 32 samples after the two dropped conversions, schematic, device bypass
+on, scratch decks not committed) read every comparator's differential input at the rise of its clock and the
+decision that followed, 175 firings a run. A decision against an input of more than the comparator's own offset
+is a time-step error.
+
+| Run, 35 conversions | Newton iterations | Time points (rejected) | Analysis CPU | Decisions against the input |
+|---|---|---|---|---|
+| tt, 0.8 Vpp, trtol 3 | 69,424 | 13,200 (3,572) | 1,121 s | 0 |
+| tt, trtol 4 | 59,818 | 10,654 (2,716) | 1,069 s | 0, same decisions as trtol 3 |
+| tt, trtol 5 | 54,336 | 9,100 (2,213) | 975 s | 0, same decisions as trtol 3 |
+| tt, trtol 7 (default) | 46,912 | 6,990 (1,605) | 706 s | 19, up to 40.6 mV |
+| tt, trtol 7 and chgtol 1e-15 | | | over 1,640 s, stopped | |
+| ss_cold, 1.6 Vpp, trtol 3 | 78,707 | 12,761 (3,421) | 1,353 s | 1, at 2.49 mV |
+| ss_cold, trtol 5 | 65,847 | 9,046 (2,294) | 1,083 s | 3, up to 4.67 mV, and 10 decisions unlike trtol 3 |
+
+The runs shared the machine with four to seven others, so their CPU times compare only roughly; the iteration
+counts do not depend on the load. A tighter chgtol only on the latches' small charges was the idea behind the
+fifth row, but every transistor's charges are small, so it tightened the whole circuit and cost more than trtol 3.
+trtol 5 saves about a fifth of the iterations, and at ss_cold it decides against inputs twice as large as trtol 3
+does. The converter decks keep trtol 3.
