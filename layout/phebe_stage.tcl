@@ -56,13 +56,13 @@ file mkdir $out_dir
 set sampler_devices [list \
     [list minp nlvt $w_input_n 0.15 bp sig_trk vip] \
     [list mipp plvt $w_input_p $l_input_p bp sig_trkb vip] \
-    [list mcnp nlvt $w_cal_n 0.15 tp cal_trk bp] \
+    [list mcnp nlvt $w_cal_n 0.15 bp cal_trk tp] \
     [list mcpp plvt $w_cal_p $l_switch_p bp cal_trkb tp] \
     [list mvp nlvt $w_bottom_vcm 0.15 bp vcm_on vcm] \
     [list mtp nlvt $w_top 0.15 sig_top_p top vcm] \
     [list minn nlvt $w_input_n 0.15 bn sig_trk vin] \
     [list mipn plvt $w_input_p $l_input_p bn sig_trkb vin] \
-    [list mcnn nlvt $w_cal_n 0.15 tn cal_trk bn] \
+    [list mcnn nlvt $w_cal_n 0.15 bn cal_trk tn] \
     [list mcpn plvt $w_cal_p $l_switch_p bn cal_trkb tn] \
     [list mvn nlvt $w_bottom_vcm 0.15 bn vcm_on vcm] \
     [list mtn nlvt $w_top 0.15 sig_top_n top vcm] \
@@ -74,11 +74,11 @@ set sampler_devices [list \
     [list mxn nlvt $w_fold 0.15 cin crossed sig_top_n] \
     [list mrcp nlvt $w_reset 0.15 vcm top cip] \
     [list mrcn nlvt $w_reset 0.15 vcm top cin] \
-    [list mtnp nlvt $w_cal_n 0.15 tp thr_trk thr_bottom_p] \
+    [list mtnp nlvt $w_cal_n 0.15 thr_bottom_p thr_trk tp] \
     [list mtpp plvt $w_cal_p $l_switch_p thr_bottom_p thr_trkb tp] \
     [list mhp nlvt $w_bottom_vcm 0.15 thr_bottom_p hold vcm] \
     [list mttp nlvt $w_top 0.15 thr_top_p top vcm] \
-    [list mtnn nlvt $w_cal_n 0.15 tn thr_trk thr_bottom_n] \
+    [list mtnn nlvt $w_cal_n 0.15 thr_bottom_n thr_trk tn] \
     [list mtpn plvt $w_cal_p $l_switch_p thr_bottom_n thr_trkb tn] \
     [list mhn nlvt $w_bottom_vcm 0.15 thr_bottom_n hold vcm] \
     [list mttn nlvt $w_top 0.15 thr_top_n top vcm] \
@@ -189,10 +189,13 @@ proc via1_at {x y} {
     square via1 $x $y 0.26
 }
 
-# A drop joins a terminal to its net's track in the channel of the row being drawn.
+# A drop joins a terminal to its net's track in the channel of the row being drawn. Row B1 has a channel on each
+# side: its bottom plates and well supplies go up into C1, every other net down into C2.
 set channel C1
 proc drop {net x y {layer m2}} {
-    lappend ::drops($::channel,$net) [list $x [row_y_of $y] $layer]
+    set channel $::channel
+    if {$channel eq "C1" && ![regexp {^(lob|hib|.*_thr_bottom_)[pn]$} $net] && $net ni {vdd vss vcm}} {set channel C2}
+    lappend ::drops($channel,$net) [list $x [row_y_of $y] $layer]
 }
 
 proc fingers {kind w} {
@@ -538,10 +541,10 @@ proc draw_row {name origin sign} {
 # vss track on the far side of each, so both meet the same neighbours; vss/N are those shield tracks. top is the
 # first track of its channels, because the drops of its many gates make most of its load.
 set channels {
-    C1 {vss vdd vcm sig_trk sig_trkb cal_trk cal_trkb thr_trk thr_trkb hold vcm_on vss/1 vip vin vss/2 tp tn vss/3
-        thr_bottom_p thr_bottom_n vss/4 bp bn vss/5}
+    C1 {vss vdd vcm vss/1 thr_bottom_p thr_bottom_n vss/2 bp bn vss/3}
     C2 {top {} vss vdd step_b ts ts_b tm0 tm1 tm2 tm3 tm0_b tm1_b tm2_b tm3_b vth vtl rise fall vss/1 rail_p rail_n
-        vss/2 plate_p0 plate_n0 vss/3 plate_p1 plate_n1 vss/4 plate_p2 plate_n2 vss/5 plate_p3 plate_n3 vss/6}
+        vss/2 plate_p0 plate_n0 vss/3 plate_p1 plate_n1 vss/4 plate_p2 plate_n2 vss/5 plate_p3 plate_n3 vss/6
+        tp tn vss/7 vip vin vss/8 vcm_on hold thr_trkb thr_trk cal_trkb cal_trk sig_trkb sig_trk}
     T1 {top {} vcm vdd {} straight crossed thr_fold vss cip cin vss/1 crp crn vss/2 sig_top_p sig_top_n vss/3
         thr_top_p thr_top_n vss/4}
     T2 {vdd vss outp outn vss/1 latch_p latch_n vss/2 integ_p integ_n vss/3 tail ck vss/4 cip cin vss/5 crp crn vss/6}

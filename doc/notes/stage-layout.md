@@ -13,16 +13,16 @@ script, and each row is a list of sections.
 
 ## Floorplan
 
-The stage is one MIM array with two device rows under it and two over it, each row with its own channel of m3
-tracks between it and the array side. Nothing crosses the array. Supplies and top go from channel to channel on
-m4 risers at the left edge of the block.
+The stage is one MIM array with two device rows under it and two over it. Each row has its own channel of m3
+tracks between it and the array side, and row B1 also uses channel C2 on its far side. Nothing crosses the array.
+Supplies, vcm and top go from channel to channel on m4 risers at the left edge of the block.
 
 | Band, bottom to top | Contents |
 |---|---|
 | Row B2 | Trim plate switches, rail sign switches, rail select and step drivers, trim inverters |
-| Channel C2 | Trim controls, vtl, vth, top, rails and trim plates |
+| Channel C2 | Trim controls, vtl, vth, top, rails and trim plates, then tp/tn, vip/vin and the phase lines of B1 |
 | Row B1 | Bottom-plate switches at vcm (isolated p-well), input, calibration and threshold switches |
-| Channel C1 | Phase lines of B1, vip/vin, tp/tn, the four bottom-plate lines of each slice |
+| Channel C1 | vss, vdd, vcm and the four bottom-plate lines of each slice |
 | Array | 47 columns of 15 cap_mim_m3_1 units of 1.0 um in a ring of dummies |
 | Channel T1 | Phase lines of T1, the comparator inputs, the four top-plate lines of each slice |
 | Row T1, upside down | Top-plate switches and shorts, folding switches and their duplicates, reset switches (isolated p-well) |
@@ -52,6 +52,12 @@ signal pair, then short half, dummy and thr_fold fold switches and reset switch 
 signal top-plate switch, and the threshold top-plate switch 1 um further on in a vcm section of its own. The note on
 kicks into the signal and reference sides gives the reason and the figures.
 
+In row B1 every bottom plate is on the drain side of its switch, which faces the array, so the calibration and
+threshold n-switches are drawn with the bottom plate as drain. Their gates and sources face C2, and their drops go
+straight down to the B1 end of that channel. Only the bottom plates and the supplies and vcm of the row's wells use
+C1, so a bottom-plate drop crosses the supplies and the other bottom-plate pair of its slice, and no phase line. The
+supply, vcm and source drops of the row cross it upward in m2.
+
 ## Wiring
 
 Each channel is a list of tracks 1.2 um apart, the first next to its row. top is the first track of C2 and of T1,
@@ -77,30 +83,37 @@ out the eight mismatch samples of the trim-margin sweep (`make review-stage-marg
 | DRC, KLayout deck and Magic full rules | 0 and 0 | 0 | `signoff run signoff/phebe_stage.toml --only drc,lvs,pex` |
 | LVS | match | match | same run |
 | Area | 38,159 um2, 193.7 um by 197.1 um | | same run, phebe_stage.area_um2 |
-| Wiring, all nets | 3,390 fF | | `python3 -m phebe.wiring`, below |
-| Bottom plate, worst (hibp) | 65.9 fF | 20 fF | `python3 -m phebe.wiring build/extracted/phebe_stage.spice` after `signoff extract signoff/phebe_stage.toml phebe_stage` |
+| Wiring, all nets | 3,297 fF | | `python3 -m phebe.wiring`, below |
+| Bottom plate, worst (hibp) | 52.4 fF | 20 fF | `python3 -m phebe.wiring build/extracted/phebe_stage.spice` after `signoff extract signoff/phebe_stage.toml phebe_stage` |
 | Fringe between a capacitor's own plates | 11.6 fF | not budgeted | same |
 | Top plate, worst (xhi_xsampler_sig_top_p) | 50.1 fF | 25 fF | same |
 | Comparator input, worst (xlo_crp) | 34.8 fF | 25 fF | same |
-| top | 111.3 fF | 60 fF | same |
+| top | 111.1 fF | 60 fF | same |
 | latch_p against latch_n | 0.043 fF | 0.2 fF | same |
 | integ_p against integ_n | 0.034 fF | 0.2 fF | same |
 | Signal against threshold top plate | 1.22 fF | 1 fF | same |
-| A pair's net against its mirror, worst neighbour (tp/tn to vss) | 0.66 fF | 0.2 fF | same |
+| A pair's net against its mirror, worst neighbour (tp/tn to vss) | 0.45 fF | 0.2 fF | same |
 | Decision time at 5 mV, tt / ss_cold / ff_hot | 0.86 / 1.37 / 0.66 ns; schematic 0.40 / 0.535 / 0.325 ns | 1.6 ns at ss_cold | `signoff sim signoff/phebe_stage.toml decision --corner CORNER` |
-| Trip offset, fold straight, tt / ss_cold / ff_hot | +0.09 / +0.15 / +0.56 mV; schematic +0.44 / -0.56 / +1.03 mV | within 1 mV of the schematic | same runs |
-| Offset at the stage-3 threshold, fold crossed, tt / ss_cold / ff_hot | 1.89 / 1.27 / 0.75 mV | 2.5 mV | `signoff sim signoff/phebe_stage.toml cal --corner CORNER --samples 0` |
-| Offset at zero threshold, same runs | 0.19 / 2.38 / 0.31 mV | 2.5 mV | same runs |
+| Trip offset, fold straight, tt / ss_cold / ff_hot | +0.15 / -0.09 / +0.62 mV; schematic +0.44 / -0.56 / +1.03 mV | within 1 mV of the schematic | same runs |
+| Offset at the stage-3 threshold, fold crossed, tt / ss_cold / ff_hot | 1.85 / 1.31 / 0.67 mV | 2.5 mV | `signoff sim signoff/phebe_stage.toml cal --corner CORNER --samples 0` |
+| Offset at zero threshold, same runs | 0.06 / 2.13 / 0.23 mV | 2.5 mV | same runs |
 | Widest bracket of the trip searches, same runs | 0.025 / 0.083 / 0.025 mV | 0.1 mV | same runs |
 | Smallest charge-sharing gain, tt / ss_cold / ff_hot | 0.449 / 0.496 / 0.398; schematic 0.560 / 0.600 / 0.513 | 0.5 | `signoff sim signoff/phebe_stage.toml gain --corner CORNER --samples 0` |
-| Signal against threshold path gain, same runs | 0.10 / 0.05 / 0.08 % | 0.5 % | same runs |
+| Signal against threshold path gain, same runs | 0.12 / 0.07 / 0.07 % | 0.5 % | same runs |
+| Droop of a full-scale sample over 15 ns, ff_hot, 0.8 / 1.6 Vpp | 0.31 / 1.99 mV | 0.5 / 1.0 mV | `signoff sim signoff/phebe_stage.toml droop --corner ff_hot --at fs_vpp=RANGE` |
 | Planted fault stage_bottom_plate_via | lvs fails (each signal and threshold pair 56 units against 60) | fails | patch applied to a copy, `make layout`, `signoff run signoff/phebe_stage.toml --only lvs` there |
 
-The previous cut, with top on the fourth track of C2 and T1, gave 126.7 fF on top and 1.20 fF between the signal
-and threshold top plates, 1.375 ns at ss_cold, trip offsets of +0.21 / +0.26 / +0.67 mV, offsets of 1.58 / 1.70 /
-0.44 mV at the threshold and 0.14 / 2.23 / 0.29 mV at zero, and a 0.166 mV bracket at ss_cold. Its other figures
-are those above. The first hand-placed cut gave trip offsets of -11.6 / -14.8 / -9.9 mV. The schematic gains are
-those of the note on the gain rows.
+The previous cut, with B1's phase lines, vip/vin and tp/tn in C1 between the row and the bottom-plate
+lines, gave 65.9 fF on the bottom plates, 0.66 fF for tp/tn against vss, 111.3 fF on top, trip offsets
+of +0.09 / +0.15 / +0.56 mV, offsets of 1.89 / 1.27 / 0.75 mV at the threshold and 0.19 / 2.38 / 0.31 mV
+at zero, gains matched within 0.10 / 0.05 / 0.08 % and the same droop to 0.001 mV. Its other figures are
+those above. The cut before it, with top on the fourth track of C2 and T1, gave 126.7 fF on top. The
+first hand-placed cut gave trip offsets of -11.6 / -14.8 / -9.9 mV. The schematic gains are those of the
+note on the gain rows.
+
+The cal run at tt reads 0.06 mV at zero threshold, and signoff reports that row as not measured, because a figure
+that far under its limit looks to it like a figure printed in the wrong unit. The cal bench prints the offset in mV,
+so the row needs `as_printed = ["offset_zero_threshold_mv"]` on the cal bench of signoff/phebe_stage.toml.
 
 ## What the budgets cost
 
@@ -111,31 +124,39 @@ bottom plate to the substrate and 2.0 fF from the top plate, whether the plate i
 four columns to a net that is about 22 fF on a bottom plate and 19 fF on a top plate before any line is drawn.
 phebe.wiring leaves the fringe between a capacitor's own plates out of the plate budgets, since it acts as more Cs,
 so a bottom plate starts at about 11 fF and a top plate at about 8 fF. The input switches add their own: the
-interleaved drain and source stripes of minp and mipp put 11.4 fF between lobp and vip. With the vss tracks that
-make the pairs match, the 20 fF bottom-plate budget leaves little for the lines themselves.
+interleaved drain and source stripes of minp and mipp put 10.0 fF between lobp and vip. Of the 52.4 fF on hibp,
+21.0 fF is to vss (about 11 fF of it the columns' own fringe to the substrate), 10.0 fF to vip, 8.5 fF to the
+threshold plates of the slice and 5.1 fF to hibn, so the 20 fF budget is spent before the line is drawn.
+
+The top nodes cannot get lighter in this floorplan without more droop. A trial with a channel on each side of the
+top-plate row (the note on lighter top nodes and the droop they cost) raised the gain at ff_hot from 0.398 to 0.435
+and the droop at 1.6 Vpp from 1.99 to 2.52 mV, which is what the plates' larger swing predicts.
 
 ## Open
 
-- The trip offsets with the fold straight are within 0.47 mV of the schematic's at tt and ff_hot and 0.71 mV at
-  ss_cold. What is left at ss_cold is mostly the signal bottom plates settling later than the threshold plates,
-  since they carry the input and calibration switches that the threshold plates do not. On a copy of an earlier
-  extraction of this cut (not committed), loading each threshold bottom plate to its signal plate's total, 21 fF
-  more, moved the trip offset at ss_cold by -0.29 mV.
-- The offset at zero threshold at ss_cold reads 2.38 mV against the 2.5 mV row, and the offsets at the two
-  thresholds differ by 1.0 to 2.1 mV where the note on threshold agreement aims at 0.3 mV.
+- The trip offsets with the fold straight are within 0.29 to 0.47 mV of the schematic's. On the previous cut the
+  rest at ss_cold was mostly the signal bottom plates settling later than the threshold plates, since they carry
+  the input and calibration switches that the threshold plates do not. The two now differ by 16.0 fF of wiring
+  where they differed by 21.1 fF.
 - The charge-sharing gain misses 0.5 at every corner (0.449 at tt, 0.398 at ff_hot). The schematic itself reads
   0.513 at ff_hot. From Ctop/Cs = 1/g - 1, that leaves room for wiring of about 5 % of Cs on each top node, where
-  this drawing adds about 56 % (0.949 on the schematic, 1.513 extracted). The 25 fF plate and 25 fF input budgets
-  together are far more than 5 % of Cs, so the row at ff_hot needs a larger Cs or smaller top-node devices as well
-  as a lighter drawing.
-- The plate and comparator input budgets are missed by about the same amounts as on the first hand-placed cut, and
-  top by 51 fF, because this cut keeps its floorplan. Switches are not split under each column, each net's four
-  columns still drop onto one line in the channel, and top still runs the width of two channels and a riser, because
-  the trim step drivers sit in the bottom row with the rail switches they drive. Moving them above the array shifted
-  the trip offset at ss_cold out of its row (the note on the trim step drivers).
+  this drawing adds about 56 % (0.949 on the schematic, 1.513 extracted), so the row at ff_hot needs a larger Cs or
+  smaller top-node devices as well as a lighter drawing. A lighter top side also needs the well of the top-plate
+  switches below vcm first, or the droop grows with the gain.
+- The plate and comparator input budgets are missed by about as much as on the first hand-placed cut, and top by
+  51 fF. The switches are not split under each column, and top still runs the width of two channels and a riser,
+  because the trim step drivers sit in the bottom row with the rail switches they drive. Moving them above the array
+  shifted the trip offset at ss_cold out of its row (the note on the trim step drivers).
 - The signal top plates carry 1.22 fF more than the threshold top plates. Most of it is crossed, whose fold
   switches stand where the threshold path has dummies with their gates on vss. The gain rows between the paths are
-  met (0.05 to 0.10 %).
-- tp/tn to vss is 0.66 fF apart against the 0.2 fF budget. Moving the supply risers 2.5 um further out changed it
-  by 0.02 fF, so it is not the risers.
-- The script is 730 lines against the 400 aimed for.
+  met (0.07 to 0.12 %).
+- tp/tn to vss is 0.45 fF apart against the 0.2 fF budget, and the lo slice's threshold bottom plates to vss
+  0.20 fF (0.18 fF on the previous cut). Every other pair is within 0.19 fF of its mirror to each neighbour, and
+  within 0.04 fF to every line that switches. The switches on tp stand at the outer ends of both slices, while
+  those on tn face the other slice across the middle of the block. A trial extraction with row B1 of the hi
+  slice drawn p side inward (not committed) gave 0.09 fF for tp/tn and 0.198 fF for the worst pair, but the hi
+  slice's bottom plates then carried 1.2 to 1.4 fF more than the lo slice's, and the slices no longer mirror.
+  Since tp, tn and vss are all quiet once the plates are sampled, we kept the mirrored slices.
+- The offset at zero threshold at ss_cold reads 2.13 mV against the 2.5 mV row, and the offsets at the two
+  thresholds differ by 0.85 to 1.91 mV where the note on threshold agreement aims at 0.3 mV.
+- The script is 733 lines against the 400 aimed for.

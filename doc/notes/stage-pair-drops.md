@@ -10,4 +10,5 @@ Each drop of a pair now runs on to its partner's track, so both nets cross the s
 length. latch and integ then differ by 0.04 and 0.03 fF (`python3 -m phebe.wiring` on the extraction), and the
 trip offset at ss_cold went to -12.1 mV in the same bench. With the shared lines also spanning the whole block,
 and each slice's lines spanning symmetrically about its axis, every pair is within 0.2 fF of its mirror to each
-neighbour except tp/tn to vss (0.66 fF).
+neighbour except tp/tn to vss. That was 0.66 fF while tp and tn ran in channel C1 and is 0.45 fF with them in C2,
+below row B1.
