@@ -281,8 +281,8 @@ changed, and the run or test that covers it. Runs are make targets whose results
        (``doc/notes/stage-fold-offset.md``) and of the first hand-placed cut through the decision bench at ss_cold
        (``doc/notes/stage-side-kicks.md``). Rows stage_offset and stage_offset_zero_threshold of
        ``signoff/phebe_stage.toml`` hold the cal bench's offsets with no mismatch at 2.5 mV at tt, ss_cold and
-       ff_hot: 1.89 / 1.27 / 0.75 mV at the threshold and 0.19 / 2.38 / 0.31 mV at
-       zero threshold at tt / ss_cold / ff_hot (extracted, third hand-placed cut, ``signoff run
+       ff_hot: 1.85 / 1.32 / 0.68 mV at the threshold and 0.06 / 2.12 / 0.23 mV at
+       zero threshold at tt / ss_cold / ff_hot (extracted, fourth hand-placed cut, ``signoff run
        signoff/phebe_stage.toml``). The decision bench's trip offset is within 0.71 mV of the schematic's at the
        three corners (``doc/notes/stage-layout.md``). Each comparator's untrimmed offset stays inside its own trim
        range over 8 mismatch samples at three corners: smallest margin 5.26 / 11.51 / 0.94 mV, from one
@@ -296,11 +296,11 @@ changed, and the run or test that covers it. Runs are make targets whose results
      - The stage is placed by hand in rows beside the array, with tracks given by hand and no packing or routing
        algorithm. The Layout section's wiring budgets are rows of ``signoff/phebe_stage.toml``, measured by
        ``python3 -m phebe.wiring`` on the extracted netlist (tests in ``tests/test_wiring.py``).
-     - ``signoff run signoff/phebe_stage.toml`` on the third hand-placed cut (extracted): DRC 0 in both decks, LVS
-       match, 38,159 um2, decision at ss_cold 1.37 ns against 1.6. Wiring 65.9 fF on a bottom plate, 50.1 fF on a
-       top plate, 34.8 fF on a comparator input and 111.3 fF on top, against 20, 25, 25 and 60 fF; latch and
+     - ``signoff run signoff/phebe_stage.toml`` on the fourth hand-placed cut (extracted): DRC 0 in both decks, LVS
+       match, 38,159 um2, decision at ss_cold 1.37 ns against 1.6. Wiring 52.4 fF on a bottom plate, 50.1 fF on a
+       top plate, 34.8 fF on a comparator input and 111.1 fF on top, against 20, 25, 25 and 60 fF; latch and
        integrating nodes equal within 0.04 fF; signal and threshold top plates 1.22 fF apart against 1 fF; worst
-       mirror coupling 0.66 fF against 0.2 fF. Smallest charge-sharing gain 0.449 / 0.496 / 0.398 at tt /
+       mirror coupling 0.45 fF against 0.2 fF. Smallest charge-sharing gain 0.449 / 0.496 / 0.398 at tt /
        ss_cold / ff_hot against 0.5. The schematic stage itself gives 0.513 at ff_hot, so the gain row also needs
        more Cs or smaller top-node devices (``doc/notes/stage-gain-floor.md``). Pending rows under
        phebe_stage:spec and project:layout:phebe_stage.
@@ -359,7 +359,7 @@ changed, and the run or test that covers it. Runs are make targets whose results
      - minor
      - The droop of a full-scale sample at ff_hot, held against the error budget's 0.5 mV.
      - ``benches/droop.sp`` on the drawn stage, rows stage_droop (0.5 mV, 0.8 Vpp) and stage_droop_wide (1.0 mV,
-       1.6 Vpp) at ff_hot: 0.31 mV and 1.99 mV (extracted, third hand-placed cut, ``signoff run
+       1.6 Vpp) at ff_hot: 0.31 mV and 1.99 mV (extracted, fourth hand-placed cut, ``signoff run
        signoff/phebe_stage.toml``), 0.98 mV and 9.76 mV on the schematic stage. The
        low top plate forward-biases the n+ diffusions of the switches at vcm into their p-well
        (``doc/notes/stage-droop.md``). Pending row phebe_stage:spec:stage_droop_wide.

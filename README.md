@@ -55,7 +55,7 @@ waited; a chain of plain delay cells started by stage 1's firing ends a search t
 
 Every figure below comes from the schematic (xschem leaf cells with junction areas and estimated wire loads, SPICE
 levels above, sky130_fd_sc_hd cells for the logic), simulated in ngspice with the kit's models, except the rows
-marked extracted, which come from the drawn phebe_stage (the third hand-placed cut of `layout/phebe_stage.tcl`);
+marked extracted, which come from the drawn phebe_stage (the fourth hand-placed cut of `layout/phebe_stage.tcl`);
 the converter still simulates the schematic stage, and there is no behavioural model yet. The run that made each figure is named beside it; `signoff sim`
 runs one bench of `signoff/phebe.toml` at one corner, and "signoff run" is `signoff run signoff/phebe.toml` as
 `.ci/run` runs it on a clean clone (97 minutes for this configuration on the eight cores of the last run). The converter decks set trtol=3: at ngspice's
@@ -87,15 +87,15 @@ error, which made the codes dither at tt and ss_cold (`doc/notes/latch-time-step
 | Decision time at 5 mV from the trip point, ss_cold | 0.55 ns | 1.6 ns | signoff run, decision |
 | Same, on the drawn stage (extracted) | 1.37 ns | 1.6 ns | `signoff run signoff/phebe_stage.toml` |
 | Drawn stage: DRC errors, KLayout / Magic (extracted layout) | 0 / 0 | 0 | `signoff run signoff/phebe_stage.toml` |
-| Drawn stage: LVS, area, wiring capacitance (extracted) | match, 38,159 um2, 3,390 fF | match | same run |
+| Drawn stage: LVS, area, wiring capacitance (extracted) | match, 38,159 um2, 3,297 fF | match | same run |
 | Drawn stage: charge-sharing gain, smallest path, tt / ss_cold / ff_hot (extracted) | 0.449 / 0.496 / 0.398 (missed) | at least 0.5 | same run |
 | Same, schematic stage | 0.560 / 0.600 / 0.513 | | benches/gain.sp on the schematic cells from a scratch configuration (`doc/notes/stage-gain-rows.md`) |
-| Drawn stage: signal against threshold path gain, tt / ss_cold / ff_hot (extracted) | 0.10 / 0.05 / 0.08 % | 0.5 % | `signoff run signoff/phebe_stage.toml` |
-| Drawn stage: untrimmed offset, fold crossed, no mismatch, at the stage-3 threshold, tt / ss_cold / ff_hot (extracted) | 1.89 / 1.27 / 0.75 mV | 2.5 mV | same run |
-| Same, at zero threshold (extracted) | 0.19 / 2.38 / 0.31 mV | 2.5 mV | same run |
+| Drawn stage: signal against threshold path gain, tt / ss_cold / ff_hot (extracted) | 0.12 / 0.07 / 0.07 % | 0.5 % | `signoff run signoff/phebe_stage.toml` |
+| Drawn stage: untrimmed offset, fold crossed, no mismatch, at the stage-3 threshold, tt / ss_cold / ff_hot (extracted) | 1.85 / 1.32 / 0.68 mV | 2.5 mV | same run |
+| Same, at zero threshold (extracted) | 0.06 / 2.12 / 0.23 mV | 2.5 mV | same run |
 | Drawn stage: smallest trim range left over the untrimmed offset, 8 samples, tt / ss_cold / ff_hot (extracted) | 5.26 / 11.51 / 0.94 mV | at least 0 | one `signoff run signoff/phebe_stage.toml` with the sweep as a row; now `make review-stage-margin`, not yet run |
-| Drawn stage: wiring on a bottom plate / top plate / comparator input / top (extracted) | 65.9 / 50.1 / 34.8 / 111.3 fF (missed) | 20 / 25 / 25 / 60 fF | same run, `python3 -m phebe.wiring` |
-| Drawn stage: latch / integrating sides, signal against threshold top plate, worst pair against its mirror (extracted) | 0.04 / 0.03 fF, 1.22 fF (missed), 0.66 fF (missed) | 0.2, 1, 0.2 fF | same run |
+| Drawn stage: wiring on a bottom plate / top plate / comparator input / top (extracted) | 52.4 / 50.1 / 34.8 / 111.1 fF (missed) | 20 / 25 / 25 / 60 fF | same run, `python3 -m phebe.wiring` |
+| Drawn stage: latch / integrating sides, signal against threshold top plate, worst pair against its mirror (extracted) | 0.04 / 0.03 fF, 1.22 fF (missed), 0.45 fF (missed) | 0.2, 1, 0.2 fF | same run |
 | Drawn stage: droop of a full-scale sample over 15 ns, ff_hot, 0.8 / 1.6 Vpp (extracted) | 0.31 / 1.99 mV (1.6 Vpp missed) | 0.5 / 1.0 mV | same run |
 | Bisection on one threshold of each stage, ss_cold, 1.6 Vpp: codes off the two beside it / lost / timed out | 0 / 0 / 0, trip points within 0.12 LSB | 0 | `make review-r1` |
 | Charge-sharing gain, signal / residue / threshold, tt | 0.561 / 0.562 / 0.563 | at least 0.5, equal | `make review-r9` |
