@@ -283,11 +283,12 @@ changed, and the run or test that covers it. Runs are make targets whose results
        ``signoff/phebe_stage.toml`` hold the cal bench's offsets with no mismatch at 2.5 mV at tt, ss_cold and
        ff_hot: 1.85 / 1.32 / 0.68 mV at the threshold and 0.06 / 2.12 / 0.23 mV at
        zero threshold at tt / ss_cold / ff_hot (extracted, fourth hand-placed cut, ``signoff run
-       signoff/phebe_stage.toml``). The decision bench's trip offset is within 0.71 mV of the schematic's at the
+       signoff/phebe_stage.toml``). The decision bench's trip offset is within 0.47 mV of the schematic's at the
        three corners (``doc/notes/stage-layout.md``). Each comparator's untrimmed offset stays inside its own trim
-       range over 8 mismatch samples at three corners: smallest margin 5.26 / 11.51 / 0.94 mV, from one
-       ``signoff run`` of the stage with that sweep as a row. The sweep is now ``make review-stage-margin``, kept out
-       of CI for time, and not yet run as such (pending row project:review:stage_trim_margin).
+       range over 8 mismatch samples at three corners only at ss_cold: ``make review-stage-margin``
+       (``review/stage_margin.txt``, fourth cut) gives smallest margins of −5.84 / 8.61 / −12.84 mV at tt /
+       ss_cold / ff_hot, with untrimmed offsets up to 30.8 and 38.1 mV at tt and ff_hot against a trim range of
+       about 25 mV (``doc/notes/stage-trim-margin.md``, pending row project:review:stage_trim_margin).
    * - D2
      - The first drawn stage was channel-routed, with 2.9 pF of wiring: 79 to 86 fF on each bottom plate, about
        60 fF on each top plate and 112 fF on top. Its charge-sharing gain was 0.48 and its decision at ss_cold

@@ -58,7 +58,9 @@ levels above, sky130_fd_sc_hd cells for the logic), simulated in ngspice with th
 marked extracted, which come from the drawn phebe_stage (the fourth hand-placed cut of `layout/phebe_stage.tcl`);
 the converter still simulates the schematic stage, and there is no behavioural model yet. The run that made each figure is named beside it; `signoff sim`
 runs one bench of `signoff/phebe.toml` at one corner, and "signoff run" is `signoff run signoff/phebe.toml` as
-`.ci/run` runs it on a clean clone (97 minutes for this configuration on the eight cores of the last run). The converter decks set trtol=3: at ngspice's
+`.ci/run` runs it on a clean clone. The last `.ci/run` took 94 minutes on this machine's eight cores: 89 minutes of
+simulation and 5 of planted faults for the converter's configuration (ten jobs), with the stage's configuration
+(two jobs) beside it. The converter decks set trtol=3: at ngspice's
 default the comparator latches regenerated in two or three time steps and the decisions followed the truncation
 error, which made the codes dither at tt and ss_cold (`doc/notes/latch-time-steps.md`).
 
@@ -93,7 +95,7 @@ error, which made the codes dither at tt and ss_cold (`doc/notes/latch-time-step
 | Drawn stage: signal against threshold path gain, tt / ss_cold / ff_hot (extracted) | 0.12 / 0.07 / 0.07 % | 0.5 % | `signoff run signoff/phebe_stage.toml` |
 | Drawn stage: untrimmed offset, fold crossed, no mismatch, at the stage-3 threshold, tt / ss_cold / ff_hot (extracted) | 1.85 / 1.32 / 0.68 mV | 2.5 mV | same run |
 | Same, at zero threshold (extracted) | 0.06 / 2.12 / 0.23 mV | 2.5 mV | same run |
-| Drawn stage: smallest trim range left over the untrimmed offset, 8 samples, tt / ss_cold / ff_hot (extracted) | 5.26 / 11.51 / 0.94 mV | at least 0 | one `signoff run signoff/phebe_stage.toml` with the sweep as a row; now `make review-stage-margin`, not yet run |
+| Drawn stage: smallest trim range left over the untrimmed offset, 8 samples, tt / ss_cold / ff_hot (extracted) | −5.84 / 8.61 / −12.84 mV (missed at tt and ff_hot) | at least 0 | `make review-stage-margin`, `review/stage_margin.txt` |
 | Drawn stage: wiring on a bottom plate / top plate / comparator input / top (extracted) | 52.4 / 50.1 / 34.8 / 111.1 fF (missed) | 20 / 25 / 25 / 60 fF | same run, `python3 -m phebe.wiring` |
 | Drawn stage: latch / integrating sides, signal against threshold top plate, worst pair against its mirror (extracted) | 0.04 / 0.03 fF, 1.22 fF (missed), 0.45 fF (missed) | 0.2, 1, 0.2 fF | same run |
 | Drawn stage: droop of a full-scale sample over 15 ns, ff_hot, 0.8 / 1.6 Vpp (extracted) | 0.31 / 1.99 mV (1.6 Vpp missed) | 0.5 / 1.0 mV | same run |
@@ -112,7 +114,8 @@ error, which made the codes dither at tt and ss_cold (`doc/notes/latch-time-step
 | Same at ss_cold | 0 of 72 / 0 | 0 | `make review-r2r3` |
 | Time-out over the longest search with comparator stand-ins, tt / ss_cold / ff_hot | 1.26 / 1.25 / 1.24 (ff_hot 0.01 under) | 1.25 to 1.3 | `make review-timeout` |
 | CPU time of one ramp with device bypass, tt 1.6 Vpp run alone / ss_cold 0.8 Vpp on a loaded machine | 38 / about 46 minutes (63 / 73 without) | 20 minutes at tt | `make review-r7` (tt), a scratch run (ss_cold) |
-| CPU time of a decision run, ss_cold / a cal run, tt | 20 s / about 52 s | | `make review-r7` |
+| Same, tt 0.8 Vpp with about eight other runs on the machine | 77 minutes | | `signoff sim signoff/phebe.toml ramp --corner tt --at fclk=50e6 --at fs_vpp=0.8` on a clean clone |
+| CPU time of a decision run, ss_cold / a cal run, tt | 20 s / 116 s (159 s before the trip searches were narrowed) | | `make review-r7` (decision), `signoff sim signoff/phebe.toml cal --corner tt --samples 0` beside other runs (cal) |
 | Block benches at five crossed corners | see `review/crossed.md` | | `make review-crossed` |
 
 The ramps at tt are plotted in `doc/plots/ramp_tt_0v8.png` and `doc/plots/ramp_tt_1v6.png`, made by
