@@ -95,9 +95,9 @@ out the eight mismatch samples of the trim-margin sweep (`make review-stage-marg
 | A pair's net against its mirror, worst neighbour (tp/tn to vss) | 0.45 fF | 0.2 fF | same |
 | Decision time at 5 mV, tt / ss_cold / ff_hot | 0.86 / 1.37 / 0.66 ns; schematic 0.40 / 0.535 / 0.325 ns | 1.6 ns at ss_cold | `signoff sim signoff/phebe_stage.toml decision --corner CORNER` |
 | Trip offset, fold straight, tt / ss_cold / ff_hot | +0.15 / -0.09 / +0.62 mV; schematic +0.44 / -0.56 / +1.03 mV | within 1 mV of the schematic | same runs |
-| Offset at the stage-3 threshold, fold crossed, tt / ss_cold / ff_hot | 1.85 / 1.31 / 0.67 mV | 2.5 mV | `signoff sim signoff/phebe_stage.toml cal --corner CORNER --samples 0` |
-| Offset at zero threshold, same runs | 0.06 / 2.13 / 0.23 mV | 2.5 mV | same runs |
-| Widest bracket of the trip searches, same runs | 0.025 / 0.083 / 0.025 mV | 0.1 mV | same runs |
+| Offset at the stage-3 threshold, fold crossed, tt / ss_cold / ff_hot | 1.85 / 1.32 / 0.68 mV | 2.5 mV | `signoff run signoff/phebe_stage.toml` |
+| Offset at zero threshold, same runs | 0.06 / 2.12 / 0.23 mV | 2.5 mV | same run |
+| Widest bracket of the trip searches, same runs | 0.051 / 0.100 / 0.051 mV | 0.1 mV | same run |
 | Smallest charge-sharing gain, tt / ss_cold / ff_hot | 0.449 / 0.496 / 0.398; schematic 0.560 / 0.600 / 0.513 | 0.5 | `signoff sim signoff/phebe_stage.toml gain --corner CORNER --samples 0` |
 | Signal against threshold path gain, same runs | 0.12 / 0.07 / 0.07 % | 0.5 % | same runs |
 | Droop of a full-scale sample over 15 ns, ff_hot, 0.8 / 1.6 Vpp | 0.31 / 1.99 mV | 0.5 / 1.0 mV | `signoff sim signoff/phebe_stage.toml droop --corner ff_hot --at fs_vpp=RANGE` |
@@ -111,9 +111,14 @@ those above. The cut before it, with top on the fourth track of C2 and T1, gave 
 first hand-placed cut gave trip offsets of -11.6 / -14.8 / -9.9 mV. The schematic gains are those of the
 note on the gain rows.
 
-The cal run at tt reads 0.06 mV at zero threshold, and signoff reports that row as not measured, because a figure
-that far under its limit looks to it like a figure printed in the wrong unit. The cal bench prints the offset in mV,
-so the row needs `as_printed = ["offset_zero_threshold_mv"]` on the cal bench of signoff/phebe_stage.toml.
+The cal run at tt reads 0.06 mV at zero threshold, and signoff took a figure that far under its limit for one
+printed in the wrong unit and reported the row as not measured. The cal bench prints its offsets and brackets in
+mV, so the cal bench of signoff/phebe_stage.toml lists them under as_printed.
+
+The offsets and brackets above come from the cal bench with its present trip searches, which span 50 mV either side
+of the nominal threshold in 12 rounds. With the earlier window of −40 to +300 mV in 14 rounds the same cut read
+1.85 / 1.31 / 0.67 mV and 0.06 / 2.13 / 0.23 mV. At ss_cold one trim-1 search now meets a point where the
+comparator stays undecided after 5 rounds, so the bracket there is 0.100 mV, exactly the row's limit.
 
 ## What the budgets cost
 
