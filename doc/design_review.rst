@@ -54,7 +54,7 @@ changed, and the run or test that covers it. Runs are make targets whose results
      - Binary-weighted trim capacitors on the reference inputs, far plates stepped by a fixed ladder voltage,
        equal dummies on the signal inputs. The sampling capacitors are made of the same unit as the trim.
      - ``make review-r4``: trim step and range from the cal bench at every corner, nominal devices.
-       ``review/r4.txt``: first step 2.03 / 2.20 / 1.98 mV, average of 15 steps 1.70 / 1.67 / 1.71 mV, 15 steps
+       ``review/r4.txt``: first step 2.04 / 2.24 / 1.99 mV, average of 15 steps 1.70 / 1.67 / 1.71 mV, 15 steps
        25.5 / 25.1 / 25.7 mV at tt / ss_cold / ff_hot (schematic, cal bench with x4 clock drivers, 1.0 um MIM
        units). The average holds within 3 % over the corners, but the first step is larger than the average and
        passes the 2.0 mV limit at tt and ss_cold, where each trip also carries the 0.3 mV dead zone of a noiseless comparator
@@ -181,7 +181,7 @@ changed, and the run or test that covers it. Runs are make targets whose results
        one run, nominal devices. Its tracking and hold edges now follow top through gates as in phebe_sequencer,
        its comparator clocks come from x4 buffers, and the threshold is read from the line pair, since the bottom
        plates swing by 20 mV while top falls at ss_cold. ``review/r4.txt`` (schematic): the two offsets differ by
-       1.27 / 0.77 / 0.37 mV at tt / ss_cold / ff_hot against 0.3 mV with 1.0 um MIM units (0.23 mV at ss_cold
+       1.28 / 0.75 / 0.38 mV at tt / ss_cold / ff_hot against 0.3 mV with 1.0 um MIM units (0.23 mV at ss_cold
        with the old 0.9 um units, 8.78 mV before the bench was mended), so the finding stands (``doc/notes/cal-threshold-agreement.md``, pending row project:review:C3). Attempts on
        record: equal on-resistance in the residue switches (``doc/notes/residue-switch-balance.md``, tt from 1.00 to
        0.61 mV on the old bench), and residue NMOS of 8 and 12 um, which traded tt against ss_cold and ff_hot.
@@ -237,7 +237,7 @@ changed, and the run or test that covers it. Runs are make targets whose results
      - See C11. The cal bench prints each comparator's step.
      - The cal bench prints trim_step_lo_mv and trim_step_hi_mv (first step), trim_average_lo_mv and
        trim_average_hi_mv, the larger of all four as trim_step_mv, and trim_range_mv. ``review/r4.txt``: first
-       step 2.03 / 2.20 / 1.98 mV at tt / ss_cold / ff_hot, average 1.67 to 1.71 mV, under the 1.8 mV aim with a
+       step 2.04 / 2.24 / 1.99 mV at tt / ss_cold / ff_hot, average 1.67 to 1.71 mV, under the 1.8 mV aim with a
        unit of one Cs cell in 60. No row holds the step yet, since the nominal first step is already over the
        limit at ss_cold (pending rows project:review:R4 and C11).
    * - C9
@@ -259,7 +259,7 @@ changed, and the run or test that covers it. Runs are make targets whose results
        edge capacitance of a 1.0 um unit (62.5 mV and 75 cells of 0.9 um before, ``doc/notes/mim-unit-width.md``).
      - The cal bench prints trim_step_lo_mv and trim_step_hi_mv (first step), trim_average_lo_mv and
        trim_average_hi_mv, the larger of all four as trim_step_mv, and trim_range_mv. ``review/r4.txt``: first
-       step 2.03 / 2.20 / 1.98 mV at tt / ss_cold / ff_hot, average 1.67 to 1.71 mV, under the 1.8 mV aim with a
+       step 2.04 / 2.24 / 1.99 mV at tt / ss_cold / ff_hot, average 1.67 to 1.71 mV, under the 1.8 mV aim with a
        unit of one Cs cell in 60. No row holds the step yet, since the nominal first step is already over the
        limit at ss_cold (pending rows project:review:R4 and C11).
    * - C12

@@ -103,10 +103,10 @@ error, which made the codes dither at tt and ss_cold (`doc/notes/latch-time-step
 | Charge-sharing gain, signal / residue / threshold, tt | 0.561 / 0.562 / 0.563 | at least 0.5, equal | `make review-r9` |
 | Sampler tracking time constant, worst of 0.4 V to 1.4 V, ss_cold / tt | 147 / 97 ps | 150 ps | `signoff sim review/review.toml tracking` |
 | Trip shift at 30/31 after a burst at 15/16 against one at mid-scale, tt, 0.8 Vpp | 2.13 mV (missed) | 0.5 mV | signoff run, memory |
-| Untrimmed offset of one stage, no mismatch, at the stage-3 threshold, tt / ss_cold / ff_hot | 2.37 / 0.57 / 1.00 mV | reported | `make review-r4` |
-| Same, at zero threshold | 1.10 / 1.34 / 1.37 mV | | same run |
-| Difference of the two | 1.27 / 0.77 / 0.37 mV (missed) | 0.3 mV | same run |
-| First trim step, tt / ss_cold / ff_hot | 2.03 / 2.20 / 1.98 mV (missed at tt and ss_cold) | at most 2.0 mV | same run |
+| Untrimmed offset of one stage, no mismatch, at the stage-3 threshold, tt / ss_cold / ff_hot | 2.39 / 0.56 / 1.00 mV | reported | `make review-r4` |
+| Same, at zero threshold | 1.11 / 1.31 / 1.38 mV | | same run |
+| Difference of the two | 1.28 / 0.75 / 0.38 mV (missed) | 0.3 mV | same run |
+| First trim step, tt / ss_cold / ff_hot | 2.04 / 2.24 / 1.99 mV (missed at tt and ss_cold) | at most 2.0 mV | same run |
 | Average of 15 trim steps, and 15 steps | 1.70 / 1.67 / 1.71 mV, 25.5 / 25.1 / 25.7 mV | about 1.8 mV, about 27 mV | same run |
 | Untrimmed offset, 60 comparators of 30 fixed-seed mismatch samples, tt | sigma 6.82 mV, mean -1.54 mV, largest 16.2 mV | sigma under 7.5 mV | `make review-offset` |
 | Untrimmed offset, 8 samples at each of three corners | 1.49 to 10.53 mV | reported | signoff run, cal |
