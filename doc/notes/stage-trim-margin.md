@@ -4,7 +4,10 @@ Each comparator's untrimmed offset has to lie inside the range that its own 15 t
 cannot null it. The cal bench prints that margin as trim_margin_mv: the smaller trim range of a slice (trim 15
 against trim 0, sign bit set) less the larger of its two untrimmed offsets (at the stage-3 threshold and at zero
 threshold). `make review-stage-margin` runs the bench on the extracted stage at three corners with 8 fixed-seed
-mismatch samples each (`review/stage_margin.txt`, fourth hand-placed cut).
+mismatch samples each (`review/stage_margin.txt`, fourth hand-placed cut). The tt part came from the target
+itself. The ss_cold and ff_hot parts were run by hand with the target's command and record format but with
+`-j 1` and `-j 2`, beside other runs, and their header lines give the command as run. The number of jobs does
+not change a sample's figures.
 
 | Corner | Untrimmed offset, 8 samples | Trim range | Smallest margin |
 |---|---|---|---|
