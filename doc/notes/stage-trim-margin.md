@@ -7,7 +7,7 @@ threshold). `make review-stage-margin` runs the bench on the extracted stage at 
 mismatch samples each (`review/stage_margin.txt`, fourth hand-placed cut). The tt part came from the target
 itself. The ss_cold and ff_hot parts were run by hand with the target's command and record format but with
 `-j 1` and `-j 2`, beside other runs, and their header lines give the command as run. The number of jobs does
-not change a sample's figures.
+not change which fixed seed a sample takes.
 
 | Corner | Untrimmed offset, 8 samples | Trim range | Smallest margin |
 |---|---|---|---|
