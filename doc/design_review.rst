@@ -4,9 +4,9 @@ Design review findings
 The plan of Phebe was reviewed before any circuit was drawn, by reading and hand calculation. A second reading of
 the plan and the specification added cases S1 and S2. Cases C1 to C12 come from measurements of the first
 converter and a reading of the revised plan. Cases D1 to D8 come from a reading and measurement of the first drawn
-stage. This table keeps each finding, how serious it is, what was
-changed, and the run or test that covers it. Runs are make targets whose results are written under ``review/``;
-"not yet built" means the part that the run needs does not exist yet.
+stage, and D9 from scratch runs of the drawn stage in the converter. This table keeps each finding, how serious it
+is, what was changed, and the run or test that covers it. Runs are make targets whose results are written under
+``review/``; "not yet built" means the part that the run needs does not exist yet.
 
 .. list-table::
    :header-rows: 1
@@ -364,3 +364,8 @@ changed, and the run or test that covers it. Runs are make targets whose results
        signoff/phebe_stage.toml``), 0.98 mV and 9.76 mV on the schematic stage. The
        low top plate forward-biases the n+ diffusions of the switches at vcm into their p-well
        (``doc/notes/stage-droop.md``). Pending row phebe_stage:spec:stage_droop_wide.
+   * - D9
+     - Stages 2 to 5 drawn, cells laid out: ss_cold ramps miss codes, fall back and skip sampling edges.
+     - serious
+     - Not yet: wiring budgets, then waits and time-out set on the extracted converter.
+     - Scratch runs (``doc/notes/drawn-stage-in-the-converter.md``), pending row project:layout:phebe_stage.

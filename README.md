@@ -33,7 +33,7 @@ to 5 have two each, so nine comparators are built and five fire for each sample.
 | vip, vin | input | Differential input, common mode at vcm |
 | vcm | output | Ladder midpoint, 0.9 V, high impedance |
 | clk | input | Conversion clock; the rising edge samples |
-| rng | input | 1 for 1.6 Vpp, 0 for 0.8 Vpp |
+| rng | input | 1 for 1.6 Vpp, 0 for 0.8 Vpp; codes are invalid while the ladder settles after a change or after power-up |
 | cal | input | Calibration mode |
 | trim44..trim0 | input | Comparator k at bits 5k+4 (sign) to 5k (magnitude LSB) |
 | dout4..dout0 | output | Code of the previous sample, registered on clk rising |
@@ -51,18 +51,37 @@ next. The comparator's trim is a 1+2+4+8 array of the same cell on both referenc
 later stage from the decisions before it, and stages 3 to 5 only after their residue selects have switched and
 waited; a chain of plain delay cells started by stage 1's firing ends a search that has not finished.
 
+The ladder lines settle slowly after power-up and after a change of rng, and a code is valid only once they have
+settled, so the system must drop the codes taken before that. After a change of rng the stage copies take 68
+conversions at tt, and 56 to 73 at the crossed corners, to come within 0.25 mV of their final levels (ladder block
+bench with the residue selects idle, `make review-crossed`, `review/crossed.md`, schematic). The settling after
+power-up has no recorded run yet. In a scratch converter run after a fast supply ramp the codes were wrong for a
+similar time.
+
 ## Results
 
 Every figure below comes from the schematic (xschem leaf cells with junction areas and estimated wire loads, SPICE
 levels above, sky130_fd_sc_hd cells for the logic), simulated in ngspice with the kit's models, except the rows
-marked extracted, which come from the drawn phebe_stage (the fourth hand-placed cut of `layout/phebe_stage.tcl`);
-the converter still simulates the schematic stage, and there is no behavioural model yet. The run that made each figure is named beside it; `signoff sim`
-runs one bench of `signoff/phebe.toml` at one corner, and "signoff run" is `signoff run signoff/phebe.toml` as
-`.ci/run` runs it on a clean clone. The last `.ci/run` took 94 minutes on this machine's eight cores: 89 minutes of
-simulation and 5 of planted faults for the converter's configuration (ten jobs), with the stage's configuration
-(two jobs) beside it. The converter decks set trtol=3: at ngspice's
-default the comparator latches regenerated in two or three time steps and the decisions followed the truncation
-error, which made the codes dither at tt and ss_cold (`doc/notes/latch-time-steps.md`).
+marked extracted, which come from the drawn phebe_stage (the fourth hand-placed cut of `layout/phebe_stage.tcl`).
+The converter still simulates the schematic stage, and there is no behavioural model yet. The logic is simulated
+from the kit's cell netlists, which carry no junction areas and no wiring, so the cells as laid out switch more
+slowly. The search times, the time-out ratios and the 80 MS/s row are therefore better than the chip's. The run that
+made each figure is named beside it; `signoff sim` runs one bench of `signoff/phebe.toml` at one corner, and
+"signoff run" is `signoff run signoff/phebe.toml` as `.ci/run` runs it on a clean clone. The last `.ci/run` took 94
+minutes on this machine's eight cores: 89 minutes of simulation and 5 of planted faults for the converter's
+configuration (ten jobs), with the stage's configuration (two jobs) beside it. The converter decks set trtol=3: at
+ngspice's default the comparator latches regenerated in two or three time steps and the decisions followed the
+truncation error, which made the codes dither at tt and ss_cold (`doc/notes/latch-time-steps.md`).
+
+The converter rows below hold for the schematic stage with the kit's cell netlists, not yet for the chip. With the
+drawn stage in stages 2 to 5 and the kit's cells extracted from their layouts, the converter fails the ramp rows at
+ss_cold in both ranges: codes are missing, codes fall back, and some sampling edges start no conversion. It also
+misreads codes at ss, 1.71 V and 125 C with resistors and capacitors high, and it needs a longer search and more
+power than the table gives. Even with the schematic stage, the cells as laid out make a time-out at ss_cold (one
+comparator kept from the sequencer) fire after the next sampling edge, which then starts no conversion. In the same
+runs the first trim step of stage 3's lo comparator on the drawn stage was over 2 mV at ss_cold and at ff_hot, above
+what the stage's own cal bench reads with no mismatch (table below), and the two setups have not been compared.
+These come from scratch runs that are not make targets (`doc/notes/drawn-stage-in-the-converter.md`).
 
 | Figure | Result | Limit | Run |
 |---|---|---|---|
@@ -76,15 +95,15 @@ error, which made the codes dither at tt and ss_cold (`doc/notes/latch-time-step
 | Transfer gain of a line through the transitions, and the largest error left, tt, 0.8 / 1.6 Vpp | 1.030 / 1.033, 0.233 / 0.281 LSB | | same run |
 | Same, ff_hot, 0.8 / 1.6 Vpp | 0.685 / 0.425 LSB | | same run |
 | Same, ss_cold, 0.8 / 1.6 Vpp | 0.425 / 0.465 LSB | | same run |
-| Power, tt, 1.8 V, 27 C, 50 MS/s, 1.6 Vpp | 1.115 mW (missed) | 1.0 mW | same run |
+| Power, tt, 1.8 V, 27 C, 50 MS/s, 1.6 Vpp, schematic stage and cell netlists | 1.115 mW (missed; the drawn stage and the cells as laid out draw more) | 1.0 mW | same run |
 | Power, ss_cold / ff_hot, 1.6 Vpp | 0.955 / 1.378 mW | | same run |
 | Power by block, tt, 1.6 Vpp: ladder (vref) / sampling drive / comparators / logic / clocks / selects / time-out | 252 / 493 / 107 / 97 / 94 / 33 / 33 uW, 1111 uW in all | | `make review-power` (trtol 3, device bypass) |
 | Longest search, sampling edge to done, tt / ss_cold / ff_hot | 7.8 / 11.2 / 6.8 ns | | signoff run, ramp |
 | Conversions ended on the time-out, every ramp | 0 | 0 | signoff run, ramp |
-| Time-out over the longest search, tt / ss_cold / ff_hot, 0.8 / 1.6 Vpp | 1.31 / 1.31, 1.22 / 1.24 (missed), 1.27 / 1.27 | 1.25 to 1.3 | same run |
+| Time-out over the longest search, cell netlists, tt / ss_cold / ff_hot, 0.8 / 1.6 Vpp | 1.31 / 1.31, 1.22 / 1.24 (missed), 1.27 / 1.27 | 1.25 to 1.3 | same run |
 | Plate error against its line at the comparator clock, stages 3 / 4 / 5, 0.8 Vpp, tt | 0.56 / 1.44 / 2.89 mV (missed) | 1 mV | `make review-residue-wait` |
 | Same, ss_cold / ff_hot | 5.43 / 1.45 / 0.86 mV, 1.55 / 3.30 / 6.75 mV | 1 mV | same run |
-| 80 MS/s, tt, 0.8 Vpp: missing codes / fall-backs (stretch) | 0 / 0 | 0 | same run |
+| 80 MS/s, tt, 0.8 Vpp, schematic stage and cell netlists: missing codes / fall-backs (stretch) | 0 / 0 (with the drawn stage only every other sampling edge starts a conversion) | 0 | signoff run, ramp |
 | Range pin: codes off 1 and 30 at 0.9 of full scale, tt, 1.6 Vpp | 0 | 0 | signoff run, range |
 | Decision time at 5 mV from the trip point, ss_cold | 0.55 ns | 1.6 ns | signoff run, decision |
 | Same, on the drawn stage (extracted) | 1.37 ns | 1.6 ns | `signoff run signoff/phebe_stage.toml` |
@@ -108,11 +127,12 @@ error, which made the codes dither at tt and ss_cold (`doc/notes/latch-time-step
 | Difference of the two | 1.28 / 0.75 / 0.38 mV (missed) | 0.3 mV | same run |
 | First trim step, tt / ss_cold / ff_hot | 2.04 / 2.24 / 1.99 mV (missed at tt and ss_cold) | at most 2.0 mV | same run |
 | Average of 15 trim steps, and 15 steps | 1.70 / 1.67 / 1.71 mV, 25.5 / 25.1 / 25.7 mV | about 1.8 mV, about 27 mV | same run |
+| First trim step of the drawn stage, tt / ss_cold / ff_hot, no mismatch / largest of 8 samples (extracted) | 1.84 / 1.96 / 1.84 mV, 1.86 / 2.09 / 1.86 mV (missed at ss_cold) | at most 2.0 mV | `make review-stage-margin`, `review/stage_margin.txt` |
 | Untrimmed offset, 60 comparators of 30 fixed-seed mismatch samples, tt | sigma 6.82 mV, mean -1.54 mV, largest 16.2 mV | sigma under 7.5 mV | `make review-offset` |
 | Untrimmed offset, 8 samples at each of three corners | 1.49 to 10.53 mV | reported | signoff run, cal |
 | Calibration mode, dec bits not following their trims / timed-out conversions, tt | 0 / 0 | 0 | signoff run, calmode |
 | Same at ss_cold | 0 of 72 / 0 | 0 | `make review-r2r3` |
-| Time-out over the longest search with comparator stand-ins, tt / ss_cold / ff_hot | 1.26 / 1.25 / 1.24 (ff_hot 0.01 under) | 1.25 to 1.3 | `make review-timeout` |
+| Time-out over the longest search with comparator stand-ins, cell netlists, tt / ss_cold / ff_hot | 1.26 / 1.25 / 1.24 (ff_hot 0.01 under) | 1.25 to 1.3 | `make review-timeout` |
 | CPU time of one ramp with device bypass, tt 1.6 Vpp run alone / ss_cold 0.8 Vpp on a loaded machine | 38 / about 46 minutes (63 / 73 without) | 20 minutes at tt | `make review-r7` (tt), a scratch run (ss_cold) |
 | Same, tt 0.8 Vpp with about eight other runs on the machine | 77 minutes | | `signoff sim signoff/phebe.toml ramp --corner tt --at fclk=50e6 --at fs_vpp=0.8` on a clean clone |
 | CPU time of a decision run, ss_cold / a cal run, tt | 20 s / 116 s (159 s before the trip searches were narrowed) | | `make review-r7` (decision), `signoff sim signoff/phebe.toml cal --corner tt --samples 0` beside other runs (cal) |
