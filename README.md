@@ -67,11 +67,12 @@ The converter still simulates the schematic stage, and there is no behavioural m
 from the kit's cell netlists, which carry no junction areas and no wiring, so the cells as laid out switch more
 slowly. The search times, the time-out ratios and the 80 MS/s row are therefore better than the chip's. The run that
 made each figure is named beside it; `signoff sim` runs one bench of `signoff/phebe.toml` at one corner, and
-"signoff run" is `signoff run signoff/phebe.toml` as `.ci/run` runs it on a clean clone. The last `.ci/run` took 83
-minutes on this machine's eight cores: 79 minutes of simulation and 4 of planted faults for the converter's
-configuration (ten jobs), with the stage's configuration (two jobs) beside it. The converter decks set trtol=3: at
-ngspice's default the comparator latches regenerated in two or three time steps and the decisions followed the
-truncation error, which made the codes dither at tt and ss_cold (`doc/notes/latch-time-steps.md`).
+"signoff run" is `signoff run signoff/phebe.toml` as `.ci/run` runs it on a clean clone. Two runs of `.ci/run` on
+clean clones took 79 and 83 minutes on this machine's eight cores: 76 and 79 minutes of simulation and 4 of planted
+faults for the converter's configuration (ten jobs), with the stage's configuration (two jobs) beside it. The
+converter decks set trtol=3: at ngspice's default the comparator latches regenerated in two or three time steps and
+the decisions followed the truncation error, which made the codes dither at tt and ss_cold
+(`doc/notes/latch-time-steps.md`).
 
 The converter rows below hold for the schematic stage with the kit's cell netlists, not yet for the chip. With the
 drawn stage in stages 2 to 5 and the kit's cells extracted from their layouts, the converter fails the ramp rows at
